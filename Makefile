@@ -1,0 +1,68 @@
+# bhira-mux
+
+SHELL := /bin/bash
+CONFIG := signoff/bhira_mux.toml
+BENCHES := ron glitch isolation vgs droop ton iq scan scan_long startup clamp_iv latch pushpull
+CORNERS := tt slow fast
+BENCH ?= scan
+CORNER ?= tt
+JOBS ?= $(shell nproc)
+export TMPDIR ?= /tmp
+
+# Map process names onto the corners of the lock
+corner_name = $(if $(filter ss,$(1)),slow,$(if $(filter ff,$(1)),fast,$(1)))
+CORNER_RUN := $(call corner_name,$(CORNER))
+AT := $(if $(VHV),--at vhv=$(VHV)) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+
+RTL_NETLIST := build/rtl/bhira_sequencer.spice
+
+.PHONY: all sim check-input test netlist rtl cosim signoff pending layout drc lvs pex model flow datasheet clean
+
+all: netlist cosim
+
+# Sequencer at gate and transistor level
+netlist: $(RTL_NETLIST)
+
+$(RTL_NETLIST): rtl/bhira_sequencer.sv rtl/synth.tcl
+	@echo "synthesising the sequencer"
+	@mkdir -p build/rtl
+	yosys -q -c rtl/synth.tcl
+
+cosim: netlist
+	@$(MAKE) --no-print-directory -f rtl/cosim.mk
+
+# One bench at one corner
+sim: check-input all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER_RUN) $(AT) --out build/sim/$(BENCH)
+
+check-input:
+	@if [ -n "$(KIT)" ] && [ "$(KIT)" != sky130 ] && [ "$(KIT)" != sky130A ]; then \
+	  echo "make sim: unknown kit '$(KIT)'; this project is built on sky130 (sky130A under \$$PDK_ROOT)" >&2; exit 2; fi
+	@if ! echo " $(BENCHES) " | grep -q " $(BENCH) "; then \
+	  echo "make sim: unknown bench '$(BENCH)'; valid benches: $(BENCHES)" >&2; exit 2; fi
+	@if ! echo " $(CORNERS) " | grep -q " $(CORNER_RUN) "; then \
+	  echo "make sim: unknown corner '$(CORNER)'; valid corners: $(CORNERS) (ss and ff name slow and fast)" >&2; exit 2; fi
+
+# Whole sign-off and the project's own tests
+test: all
+	@tclsh tests/run.tcl
+	@status=0; \
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config -j $(JOBS) || status=1; \
+	done; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+signoff: all
+	signoff run $(CONFIG) -j $(JOBS)
+
+pending:
+	@cat signoff/pending
+
+# Parts not built yet
+layout drc lvs pex model flow datasheet:
+	@echo "make $@: not built yet; the open items are listed in signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

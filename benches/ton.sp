@@ -1,0 +1,49 @@
+* bhira-mux turn-on time
+.include cells/bhira_mux.spice
+.include cells/bhira_core.spice
+.include build/rtl/bhira_sequencer.spice
+.include benches/common/loads.spice
+
+* supplies
+VHV VHV 0 {vhv}
+VDD VDD 0 {vdd}
+VDDIO VDDIO 0 {vdd}
+
+* pins from kit buffers
+* SEL rises mid-cycle at 2.01 us, static mode throughout
+VCLKIN CLKIN 0 PULSE(0 {vdd} 0 1n 1n 9n 20n)
+VRSTIN RSTIN 0 PWL(0 0 0.5u 0 0.501u {vdd})
+VSELIN SELIN 0 PWL(0 0 2.01u 0 2.011u {vdd})
+VMODEIN MODEIN 0 {vdd}
+XBCLK CLKIN 0 0 VDDIO VDDIO CLK sky130_fd_sc_hd__buf_2
+XBRST RSTIN 0 0 VDDIO VDDIO RST_N sky130_fd_sc_hd__buf_2
+XBSEL SELIN 0 0 VDDIO VDDIO SEL sky130_fd_sc_hd__buf_2
+XBMODE MODEIN 0 0 VDDIO VDDIO MODE sky130_fd_sc_hd__buf_2
+
+* bus at idle through the cable
+VBUS SRC 0 2.5
+XBUS SRC BUS 0 bhira_bus
+XEL XDCR 0 bhira_element
+
+XDUT XDCR BUS CLK RST_N SEL MODE VHV VDD 0 bhira_mux
+
+.control
+set num_threads=1
+save v(SEL) v(xdut.xcore.g) v(xdut.xcore.cs)
+tran 1n 7.5u
+let vgs = v(xdut.xcore.g) - v(xdut.xcore.cs)
+meas tran tsel when v(SEL)=0.9 rise=1
+if tsel > 0
+  let theld = tsel + 5u
+  meas tran vheld find vgs at=$&theld
+  let v90 = 0.9 * vheld
+  meas tran t90 when vgs=$&v90 rise=1 from=$&tsel
+  let ton = (t90 - tsel) * 1e9
+  echo "vgs_held_v = $&vheld"
+  echo "ton_ns = $&ton"
+else
+  echo "ton bench: select edge not found"
+  quit 1
+end
+.endc
+.end
