@@ -9,22 +9,40 @@ VHV VHV 0 {vhv}
 VDD VDD 0 {vdd}
 VDDIO VDDIO 0 {vdd}
 
+* clock bursts around reset, mode changes, select and deselect
+* The sequencer holds its state while the clock stops, so the bursts on the bus run unclocked.
+VCLK0 CLKIN CK1 PULSE(0 {vdd} 0.2u 1n 1n 9n 20n 15)
+VCLK1 CK1 CK2 PULSE(0 {vdd} 1.2u 1n 1n 9n 20n 5)
+VCLK2 CK2 CK3 PULSE(0 {vdd} 2.0u 1n 1n 9n 20n 16)
+VCLK3 CK3 CK4 PULSE(0 {vdd} 3.0u 1n 1n 9n 20n 14)
+VCLK4 CK4 CK5 PULSE(0 {vdd} 3.3u 1n 1n 9n 20n 16)
+VCLK5 CK5 0 PULSE(0 {vdd} 4.3u 1n 1n 9n 20n 8)
+
+* time-step guard while the clock runs
+* The kit flip-flops at transistor level miscount with steps above about 0.25 ns, so breakpoints every 0.25 ns cover each clock burst.
+VGUARD0 GUARD GD1 PULSE(0 1 0.2u 0.25n 0.25n 0.25n 1n 300)
+VGUARD1 GD1 GD2 PULSE(0 1 1.2u 0.25n 0.25n 0.25n 1n 100)
+VGUARD2 GD2 GD3 PULSE(0 1 2.0u 0.25n 0.25n 0.25n 1n 320)
+VGUARD3 GD3 GD4 PULSE(0 1 3.0u 0.25n 0.25n 0.25n 1n 280)
+VGUARD4 GD4 GD5 PULSE(0 1 3.3u 0.25n 0.25n 0.25n 1n 320)
+VGUARD5 GD5 0 PULSE(0 1 4.3u 0.25n 0.25n 0.25n 1n 160)
+RGUARD GUARD 0 1k
+
 * pins from kit buffers
-* static mode to 2.5 us, then dynamic; SEL moves mid-cycle
-VCLKIN CLKIN 0 PULSE(0 {vdd} 0 1n 1n 9n 20n)
-VRSTIN RSTIN 0 PWL(0 0 0.3u 0 0.301u {vdd})
-VSELIN SELIN 0 PWL(0 0 1.31u 0 1.311u {vdd} 2.41u {vdd} 2.411u 0 5.81u 0 5.811u {vdd} 6.91u {vdd} 6.911u 0)
-VMODEIN MODEIN 0 PWL(0 {vdd} 2.51u {vdd} 2.511u 0)
+* static off, dynamic off, dynamic select, deselect, static select, deselect
+VRSTIN RSTIN 0 PWL(0 0 0.31u 0 0.311u {vdd})
+VSELIN SELIN 0 PWL(0 0 2.05u 0 2.051u {vdd} 3.05u {vdd} 3.051u 0 3.35u 0 3.351u {vdd} 4.35u {vdd} 4.351u 0)
+VMODEIN MODEIN 0 PWL(0 {vdd} 1.25u {vdd} 1.251u 0 3.17u 0 3.171u {vdd})
 XBCLK CLKIN 0 0 VDDIO VDDIO CLK sky130_fd_sc_hd__buf_2
 XBRST RSTIN 0 0 VDDIO VDDIO RST_N sky130_fd_sc_hd__buf_2
 XBSEL SELIN 0 0 VDDIO VDDIO SEL sky130_fd_sc_hd__buf_2
 XBMODE MODEIN 0 0 VDDIO VDDIO MODE sky130_fd_sc_hd__buf_2
 
 * transmit bursts on the bus
-* 2 cycles of 4 Vpp at 3.5 MHz, limited to 20 ns edges; blocked, passed, blocked, passed
+* 2 cycles of 4 Vpp at 3.5 MHz with 20 ns edges: blocked static, blocked dynamic, passed dynamic, passed static
 .param fb=3.5e6 gain=4.55
 .func burst(t0) {(time > t0 && time < t0 + 2/fb) ? max(-1, min(1, gain*sin(6.2831853*fb*(time - t0)))) : 0}
-BSRC SRC 0 V = {2.5 + 2*(burst(0.6u) + burst(1.6u) + burst(5.0u) + burst(6.1u))}
+BSRC SRC 0 V = {2.5 + 2*(burst(0.6u) + burst(1.4u) + burst(2.4u) + burst(3.7u))}
 XBUS SRC BUS 0 bhira_bus
 XEL XDCR 0 bhira_element
 
@@ -32,11 +50,12 @@ XDUT XDCR BUS CLK RST_N SEL MODE VHV VDD 0 bhira_mux
 
 .control
 set num_threads=1
-save v(XDCR) v(BUS)
-tran 2n 7.2u
-* window starts and whether the burst must pass
-compose starts values 0.6u 1.6u 5.0u 6.1u
-compose passes values 0 1 0 1
+save v(XDCR) v(BUS) v(xdut.set) v(xdut.rst)
+tran 2n 4.5u
+rusage
+* bursts, and whether each must pass
+compose starts values 0.6u 1.4u 2.4u 3.7u
+compose passes values 0 0 1 1
 let errors = 0
 let k = 0
 while k < length(starts)
@@ -60,6 +79,19 @@ while k < length(starts)
   unlet xpp bpp
   let k = k + 1
 end
+
+* set pulse lengths from the sequencer, 9 cycles each
+meas tran set1_on when v(xdut.set)=0.9 rise=1
+meas tran set1_off when v(xdut.set)=0.9 fall=1
+meas tran set2_on when v(xdut.set)=0.9 rise=2
+meas tran set2_off when v(xdut.set)=0.9 fall=2
+let set1_ns = (set1_off - set1_on) * 1e9
+let set2_ns = (set2_off - set2_on) * 1e9
+if abs(set1_ns - 180) > 5 | abs(set2_ns - 180) > 5
+  let errors = errors + 1
+  echo "scan: set pulses lasted $&set1_ns ns and $&set2_ns ns"
+end
+echo "set_ns = $&set1_ns"
 echo "errors = $&errors"
 .endc
 .end

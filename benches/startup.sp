@@ -5,26 +5,27 @@
 .include benches/common/loads.spice
 
 * supply ramps
-* first supply starts at 1 us, the second 1 us after the first is up
+* First supply starts at 1 us, the second 1 us after the first is up. RST_N is released 20 us after both are up.
 .param tr=1u vdd_first=1
 .param t1=1u t2={2u + tr}
 .param tdd={vdd_first ? t1 : t2} thv={vdd_first ? t2 : t1}
-.param tup={t2 + tr} trel={tup + 20u}
+.param trel={t2 + tr + 20u}
 VHV VHV 0 PWL(0 0 {thv} 0 {thv + tr} {vhv})
 VDD VDD 0 PWL(0 0 {tdd} 0 {tdd + tr} {vdd})
 VDDIO VDDIO 0 PWL(0 0 {tdd} 0 {tdd + tr} {vdd})
 
-* pins from kit buffers
-* RST_N is released 20 us after both supplies are up; the clock runs only around the release
-.func window(t) {(time > trel - 0.2u && time < trel + 1u) ? 1 : 0}
-BCLKIN CLKIN 0 V = {vdd * window(time) * max(0, min(1, 0.5 + 8*sin(6.2831853*50e6*time)))}
+* clock burst around the release
+* The kit flip-flops at transistor level miscount with steps above about 0.25 ns, so breakpoints every 0.25 ns cover the burst.
+VCLKIN CLKIN 0 PULSE(0 {vdd} {trel - 0.1u} 1n 1n 9n 20n 12)
+VGUARD GUARD 0 PULSE(0 1 {trel - 0.1u} 0.25n 0.25n 0.25n 1n 240)
+RGUARD GUARD 0 1k
+
+* pins from kit buffers, deselected in dynamic mode
 VRSTIN RSTIN 0 PWL(0 0 {trel} 0 {trel + 1n} {vdd})
-VSELIN SELIN 0 0
-VMODEIN MODEIN 0 0
 XBCLK CLKIN 0 0 VDDIO VDDIO CLK sky130_fd_sc_hd__buf_2
 XBRST RSTIN 0 0 VDDIO VDDIO RST_N sky130_fd_sc_hd__buf_2
-XBSEL SELIN 0 0 VDDIO VDDIO SEL sky130_fd_sc_hd__buf_2
-XBMODE MODEIN 0 0 VDDIO VDDIO MODE sky130_fd_sc_hd__buf_2
+XBSEL 0 0 0 VDDIO VDDIO SEL sky130_fd_sc_hd__buf_2
+XBMODE 0 0 0 VDDIO VDDIO MODE sky130_fd_sc_hd__buf_2
 
 * bus at idle through the cable
 VBUS SRC 0 2.5
@@ -33,7 +34,7 @@ XEL XDCR 0 bhira_element
 
 XDUT XDCR BUS CLK RST_N SEL MODE VHV VDD 0 bhira_mux
 
-* latch starts on, dynamic mode, switch deselected
+* latch starts on
 .ic v(xdut.xcore.g)=4
 
 .control
@@ -47,17 +48,22 @@ foreach ramp 1e-6 100e-6
     reset
     save @m.xdut.xbias.xmb.msky130_fd_pr__nfet_01v8[id] v(xdut.xcore.g) v(xdut.xcore.cs)
     let t_up = 2e-6 + 2 * $ramp
+    let t_end = t_up + 19.5e-6
+    let t_off = t_up + 21.5e-6
     let t_stop = t_up + 22e-6
-    tran 10n $&t_stop uic
+    tran 20n $&t_stop uic
+
+    * settle after both supplies are up, and the gate after the release
     let ibias = @m.xdut.xbias.xmb.msky130_fd_pr__nfet_01v8[id]
-    meas tran ifinal find ibias at=$&t_stop
-    meas tran imax max ibias from=$&t_up to=$&t_stop
+    let vgs = v(xdut.xcore.g) - v(xdut.xcore.cs)
+    meas tran ifinal find ibias at=$&t_end
+    meas tran imax max ibias from=$&t_up to=$&t_end
     let ilow = 0.95 * ifinal
     let ihigh = 1.05 * ifinal
-    meas tran tlow when ibias=$&ilow cross=last
+    meas tran tlow when ibias=$&ilow cross=last to=$&t_end
     let tlast = tlow
     if imax > ihigh
-      meas tran thigh when ibias=$&ihigh cross=last
+      meas tran thigh when ibias=$&ihigh cross=last to=$&t_end
       if thigh > tlast
         let tlast = thigh
       end
@@ -66,8 +72,8 @@ foreach ramp 1e-6 100e-6
     if settle < 0
       let settle = 0
     end
-    meas tran vgs_end find v(xdut.xcore.g,xdut.xcore.cs) at=$&t_stop
-    echo "ramp $ramp vdd_first $first: settle $&settle us, final bias $&ifinal A, vgs after release $&vgs_end V"
+    meas tran vgs_end find vgs at=$&t_off
+    echo "ramp $ramp s, VDD first $first: settle $&settle us, bias $&ifinal A, Vgs after release $&vgs_end V"
     if settle > $settle_worst
       set settle_worst = $&settle
     end
@@ -75,7 +81,6 @@ foreach ramp 1e-6 100e-6
     if vgs_size > $vgs_worst
       set vgs_worst = $&vgs_size
     end
-    destroy all
   end
 end
 echo "settle_us = $settle_worst"

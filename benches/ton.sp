@@ -1,7 +1,6 @@
 * bhira-mux turn-on time
-.include cells/bhira_mux.spice
 .include cells/bhira_core.spice
-.include build/rtl/bhira_sequencer.spice
+.include benches/common/seq_cosim.spice
 .include benches/common/loads.spice
 
 * supplies
@@ -25,13 +24,17 @@ VBUS SRC 0 2.5
 XBUS SRC BUS 0 bhira_bus
 XEL XDCR 0 bhira_element
 
-XDUT XDCR BUS CLK RST_N SEL MODE VHV VDD 0 bhira_mux
+* top level with the sequencer co-simulated
+* The gate netlist runs in Icarus behind kit output buffers, because the transistor-level flip-flops need sub-nanosecond steps over the whole 7.5 us run.
+XSEQ CLK RST_N SEL MODE SET RST HON HOFF VDD 0 bhira_sequencer_cosim vdd={vdd}
+XBIAS NBIAS VHV VDD 0 bhira_bias
+XCORE XDCR BUS SET RST HON HOFF NBIAS VHV VDD 0 bhira_core
 
 .control
 set num_threads=1
-save v(SEL) v(xdut.xcore.g) v(xdut.xcore.cs)
-tran 1n 7.5u
-let vgs = v(xdut.xcore.g) - v(xdut.xcore.cs)
+save v(SEL) v(xcore.g) v(xcore.cs)
+tran 5n 7.5u
+let vgs = v(xcore.g) - v(xcore.cs)
 meas tran tsel when v(SEL)=0.9 rise=1
 if tsel > 0
   let theld = tsel + 5u

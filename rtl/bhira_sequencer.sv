@@ -62,7 +62,7 @@ module bhira_sequencer #(
         complete_next  = complete;
         count_next     = count;
 
-        unique case (phase)
+        case (phase)
             HOLD: begin
                 if (sel_q != latch_on) begin
                     phase_next     = GAP;

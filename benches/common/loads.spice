@@ -11,15 +11,8 @@ CPROBE XDCR VSS 2.6p
 .ends bhira_element
 
 * bus source impedance and cable
-* 100 pF in four LC sections of 50 ohm
+* The cable is a few metres, electrically short at 3.5 MHz, so it is lumped; an LC ladder rang at 130 MHz and held the time step near 0.5 ns.
 .subckt bhira_bus SRC BUS VSS
-RS SRC n0 50
-L1 n0 n1 62.5n
-C1 n1 VSS 25p
-L2 n1 n2 62.5n
-C2 n2 VSS 25p
-L3 n2 n3 62.5n
-C3 n3 VSS 25p
-L4 n3 BUS 62.5n
-C4 BUS VSS 25p
+RS SRC BUS 50
+CCABLE BUS VSS 100p
 .ends bhira_bus
