@@ -37,12 +37,8 @@ $(COSIM_MODEL): $(RTL_NETLIST) rtl/cosim.tcl
 	yosys -q -c rtl/cosim.tcl
 
 # Sequencer benches in Icarus and Verilator
-rtl:
-	@mkdir -p build/rtl
-	iverilog -g2012 -o build/rtl/tb.vvp rtl/bhira_sequencer.sv tests/rtl/bhira_sequencer_tb.sv
-	vvp -n build/rtl/tb.vvp
-	verilator --binary --timing --timescale 1ns/1ps -j 1 --Mdir build/rtl/tb_obj --top-module bhira_sequencer_tb rtl/bhira_sequencer.sv tests/rtl/bhira_sequencer_tb.sv >/dev/null
-	build/rtl/tb_obj/Vbhira_sequencer_tb
+rtl: netlist
+	tclsh tests/rtl/bench.tcl
 
 # One bench at one corner
 sim: check-input all

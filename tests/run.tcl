@@ -45,12 +45,7 @@ bad_input "unknown kit" {KIT=nokit} {unknown kit 'nokit'}
 # Measurement scripts
 puts "measurement scripts"
 source tests/cpu_time.tcl
-
-# Sequencer benches
-if {[file exists tests/rtl/run.tcl]} {
-    puts "sequencer benches"
-    source tests/rtl/run.tcl
-}
+source tests/rtl_bench.tcl
 
 puts ""
 foreach miss $misses { puts "listed miss: $miss" }
