@@ -16,7 +16,7 @@ AT := $(if $(VHV),--at vhv=$(VHV)) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--a
 
 RTL_NETLIST := build/rtl/bhira_sequencer.spice
 
-.PHONY: all sim check-input test netlist rtl cosim signoff pending layout drc lvs pex model flow datasheet clean
+.PHONY: all sim check-input test netlist rtl cosim crossings signoff pending layout drc lvs pex model flow datasheet clean
 
 all: netlist cosim
 
@@ -62,6 +62,13 @@ test: all
 	done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+# Crossings of the specification's ranges, run by hand
+CROSSINGS := slow_hot,fast_cold_low,fast_hot_low,slow_cold_lowres,fast_hot_highres
+CROSS_BENCHES ?= ron glitch isolation vgs droop startup
+
+crossings: all
+	signoff sim benches/crossings/bhira_mux_crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
 signoff: all
 	signoff run $(CONFIG) -j $(JOBS)
