@@ -11,3 +11,82 @@ The first bias reference ran its PMOS mirror from VHV with pfet_g5v0d10v5 device
 Cause: the kit's 5 V device models carry strong impact ionization. At 6 to 7 V drain-source and a few microamperes, 30 to 50 % of the channel current flows to the body, so the mirror output delivered more than it drew and the cascode delivered less.
 
 Fix: the reference runs from VDD with 1.8 V devices only (cells/bhira_bias.spice). The unit leg then carries 1.9 uA at tt, 1.6 uA at slow and 2.4 uA at fast, and the pulse legs of the driver copy it. Any 5 V device that carries current at several volts must be balanced against its partner or have its body current counted.
+
+Gate followed the drive node down
+---------------------------------
+
+With the n-well of the D-to-G pfet diode on D, the gate lost 0.8 V within 3 us of a set pulse at tt, and dynamic Vgs fell from 3.9 to 2.7 V at slow within 100 us.
+
+Cause: when D falls back along the clamp after the pulse, the junction between the diode's p+ on G and its n-well on D is forward biased, so G discharges into D.
+
+Fix: the diode's n-well is tied to G. Droop at 70 C is now 2.0 to 2.4 %.
+
+Held gate drained at 70 C
+-------------------------
+
+Dynamic droop over 200 us at 70 C was 8.6 %.
+
+Cause: the switched 5 V cascodes at L = 0.5 um leak about 200 pA with 4 V across them, and the reset pull path hangs on G.
+
+Fix: the switched cascodes are 2 um long, which brings the leakage into G to about 30 pA.
+
+Hold-off push above hold-off pull
+---------------------------------
+
+At fast and 70 C the hold-off push into GB was 35 to 60 % above the pull from G, which put a net current into the island in static off.
+
+Cause: impact ionization in a pull cascode at 5.3 V and in the output pfet of the push mirror at 3.6 V.
+
+Fix: three stacked cascodes from the pulse legs and a pfet output cascode at the mirror keep every current-carrying 5 V device near 3 V. Push and pull now agree within 2 %.
+
+Floating common source moved the element
+----------------------------------------
+
+With CS floating in static off, the small hold-off surplus moved the element by 109 mV over 100 us. A bare 1 Mohm tie from BUS to CS let a blocked burst pump the element by 36 mV through M1's body diode.
+
+Cause: CS has no DC path while both channels are off.
+
+Fix: 1 Mohm of res_high_po from BUS to CS and 0.5 pF of MIM from CS to VSS.
+
+Parasitic junction model broke current balance
+----------------------------------------------
+
+With the kit's p-well to deep n-well diode model on CS, the glitch at tt was 262 mV and the off-isolation 14.7 dB at tt and 13.9 dB at slow. CS held at 2.5 V through 1 Mohm settled at 0.29 V, with 2.2 uA going to no terminal.
+
+Cause: in ngspice 45 the kit's parasitic diode models (diode_pw2dn, diode_ps2dn, and diode_pw2nd_05v5 as well) carry no DC current with areas in square micrometres and give nonsense with areas in square metres, and on a node shared with MOS devices current is lost.
+
+Fix: the junction is carried as its capacitance (25 fF from CS to VHV). Glitch is 1.05 mV and isolation 72.2 dB at tt.
+
+Transistor-level flip-flops miscounted
+--------------------------------------
+
+With a time step above about 0.25 ns, the sequencer at transistor level gave a set pulse of one cycle instead of nine, and SET and HON high together.
+
+Cause: ngspice's step control passes over the internal transitions of the kit flip-flops.
+
+Fix: the short scan and the start-up bench run the clock only in bursts and place breakpoints every 0.25 ns across each burst. The turn-on and long-scan benches run the synthesised netlist through d_cosim behind kit output buffers. Only one Icarus d_cosim instance can run in one ngspice process, and a reset of the circuit breaks it, so the start-up cases run one after another with the transistor-level sequencer.
+
+Cable model held the time step down
+-----------------------------------
+
+The first cable model, four LC sections of 50 ohm, rang at about 130 MHz after every edge and held the time step near 0.5 ns over the whole run, so the turn-on bench took 3 minutes.
+
+Fix: the cable is electrically short at 3.5 MHz and is lumped as 100 pF behind the 50 ohm source.
+
+On-resistance offset with no test current
+-----------------------------------------
+
+A DC on-resistance reading scaled with the signal level.
+
+Cause: the nfet_g5v0d10v5 model passes about 13 uA per volt of CS level between the drains with no test current applied.
+
+Fix: the ron bench applies a test current of +100 uA and -100 uA and takes the difference, so the offset cancels.
+
+Random stimulus differed between simulators
+-------------------------------------------
+
+The sequencer testbench drove different pins in Icarus and Verilator from the same seed.
+
+Cause: the two simulators evaluate the arguments of one call in a different order.
+
+Fix: each random value is drawn into its own variable before the call.

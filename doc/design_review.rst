@@ -1,0 +1,176 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second review of the plan followed. Each finding below gives its failing case, its severity, the fix that the design carries and the run that covers it. Figures are from the schematic, run with ``signoff run signoff/bhira_mux.toml`` (rows) or ``signoff sim signoff/bhira_mux.toml BENCH --corner tt,slow,fast`` (design benches), unless a row says otherwise.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R1
+     - The set current that charges the gate leaves the floating island through the drains, and half of it lands on the element before the channel conducts (22 to 43 mV). The reset current into the GB clamp adds 18 to 50 mV.
+     - blocks glitch
+     - Every push into the island is paired with a pull of the same leg count on the same pulse: set pushes D and pulls GB, reset pushes GB and pulls G. No hold capacitor on G. The switch is 24 um a device.
+     - glitch row at every corner and in 8 mismatch samples (worst 2.13 mV, 0.015 pC an edge). A run with the set and reset pulls disconnected gave 112 mV and 2.5 pC at turn-on (tt), which shows the mechanism. The planted fault ``set_pull_unwired`` repeats it as a row check.
+   * - R2
+     - In dynamic mode the clamp discharged the gate after release, 10 to 25 % over 200 us at 70 C.
+     - blocks droop
+     - Peak-hold drive. The clamp holds D, and G charges from D through one pfet_g5v0d10v5 diode whose n-well is on G. After the pulse D falls back and the diode is reverse biased.
+     - droop row at 70 C at every corner: 2.03 to 2.41 %, leakage into G about 23 to 31 pA.
+   * - R3
+     - The set pulse could not charge a 2.4 pF gate at slow, the turn-on time was measured against the end of the pulse, and MN1 fought the set.
+     - blocks ton
+     - Gate about 0.1 pF. ton is measured to 90 % of the Vgs held 5 us later in static mode. The set pulse pulls GB down while it pushes D, so MN1 is off before G rises.
+     - ton row at slow: 101.2 ns. Latch design bench at tt, slow and fast: reselect one cycle after a reset, deselect after 300 us static on, reselect after 10 us; every case flipped (flip_errors 0).
+   * - R4
+     - The cascode set the current through R_S, so the pulse current spread 2.8 to 3.3 times, GB reached 5.6 to 5.8 V at slow and G reached the clamp at fast.
+     - risks vgs
+     - Each pulse leg is a copy of the reference's unit leg, an nfet_01v8 with its own res_high_po R_S at NBIAS, enabled through its 5 V cascode. Three stacked cascodes and a pfet output cascode keep every current-carrying 5 V device near 3 V.
+     - vgs row prints the G-CS, GB-CS and D-CS peaks (fast: 4.69, 5.33 and 5.39 V). Push and pull design bench: set push 7.70, 9.28 and 11.89 uA at slow, tt and fast, pull within 2 % of push, about 4 % change over the VDD range at tt.
+   * - R5
+     - The switch was ten times wider than 400 ohm needs, which multiplied every injected charge.
+     - degrades margin
+     - M1 and M2 are 24 um at L = 0.5 um in 4 fingers each.
+     - ron row at every corner in static mode, dynamic mode and 200 us after a dynamic select: 147.6 to 166.3 ohm. core_ron on the extracted core is later work, with the layout.
+   * - R6
+     - A hold current that ran 2048 cycles after a set charged the element in dynamic mode.
+     - risks glitch
+     - No settle counter. HON runs only while on in static mode and HOFF only while off in static mode, and both drop the cycle before an opposite pulse.
+     - rtl row (sequencer testbench in Icarus and Verilator asserts the hold rules). glitch row runs a dynamic select, a deselect 5 us later and a reselect 40 us after.
+   * - R7
+     - A reselect during a long reset took 260 to 290 ns, RST_N held low left an on switch on, and a reset pulse issued before VHV was up was lost.
+     - risks ton
+     - RST lasts 2 cycles, RST is high while RST_N is low and pulses again after RST_N rises. RST_N must stay low until both supplies have been in range for 20 us.
+     - rtl row (reselect after 1 to 6 cycles low, RST_N during SET and during static on). startup row with 1 us and 100 us ramps, VDD first and VHV first, and the own row powerup_off.
+   * - R8
+     - A 2048-cycle settle made the long scan outlast CI.
+     - risks scan rows
+     - No settle counter. scan runs the transistor-level sequencer, scan_long the synthesised netlist through d_cosim into kit output buffers.
+     - scan prints 43.5 to 43.9 s of CPU time at every corner, scan_long 24.4 s at tt.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - S1
+     - CS floats while the switch is off, so the next select takes the charge to lift CS from the element (up to 19 mV estimated).
+     - risks glitch
+     - CS is tied to BUS by 1 Mohm of res_high_po and carries 0.5 pF of MIM to VSS, so a blocked burst cannot pump it through M1's body diode. The p-well to deep n-well junction is in the netlist as its capacitance.
+     - glitch row also reselects after 100 us of static off (0.85 mV at tt) and after a blocked burst (0.96 mV at tt). Without the tie the element moved 109 mV over 100 us of static off.
+   * - S2
+     - A 6-cycle set pulse ends before the gate is charged at slow, and dynamic mode keeps the low gate voltage.
+     - risks ron
+     - SET lasts 9 cycles (180 ns). G reaches its held level about 40 ns into the pulse at tt.
+     - ron row runs static mode, dynamic mode and dynamic mode 200 us after the select. Latch bench: first select gives 4.30 V at slow.
+   * - S3
+     - RST_N released 1 us after VHV, while the bias settles, leaves a deselected switch on in dynamic mode.
+     - risks scan
+     - RST_N must stay low until VDD and VHV have both been in range for 20 us, as the README states. The reference runs on VDD and settles within 0.16 us of both supplies being up.
+     - own row powerup_off: every power-up starts with the latch on in dynamic mode, and the gate ends at most 40 uV after the release at every corner.
+   * - S4
+     - The crossings of passives against transistors were missing, and at ss, 0 C with low resistors the held Vgs could pass 5.0 V.
+     - risks vgs
+     - None needed. The window holds at every crossing.
+     - ``make crossings`` (outside CI): vgs max 4.72 V at ss, 0 C, low resistors, 4.74 V at ss, 70 C, 4.62 V at ff, 70 C with low supplies, 4.38 V at ff, 70 C with high resistors, 4.33 V at ff, 0 C with low supplies.
+
+Design benches
+--------------
+
+Clamp and gate diode (clamp_iv, schematic, forced currents)
+
+.. list-table::
+   :header-rows: 1
+
+   * - current
+     - clamp, slow (V)
+     - clamp, fast (V)
+     - diode, slow (V)
+     - diode, fast (V)
+   * - 0.1 uA
+     - 3.42
+     - 2.72
+     - 0.69
+     - 0.52
+   * - 1 uA
+     - 3.91
+     - 3.33
+     - 0.88
+     - 0.65
+   * - 3 uA
+     - 4.31
+     - 3.80
+     - 0.96
+     - 0.79
+   * - 10 uA
+     - 5.10
+     - 4.70
+     - 1.02
+     - 0.89
+   * - 20 uA
+     - 5.86
+     - 5.56
+     - 1.04
+     - 0.93
+
+The clamp is three diode-connected nfet_g5v0d10v5 devices with their bodies on CS, so the upper devices see body bias. The bench mirrors its pulse legs with ideal current-controlled sources, so it serves only to choose the stack.
+
+Push and pull currents (pushpull, uA)
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - set push
+     - set pull
+     - reset push
+     - reset pull
+     - hold on
+     - hold off push
+     - hold off pull
+   * - tt
+     - 9.28
+     - 9.39
+     - 7.46
+     - 7.52
+     - 1.89
+     - 1.89
+     - 1.88
+   * - slow
+     - 7.70
+     - 7.85
+     - 6.19
+     - 6.28
+     - 1.58
+     - 1.58
+     - 1.57
+   * - fast
+     - 11.89
+     - 12.02
+     - 9.57
+     - 9.63
+     - 2.43
+     - 2.43
+     - 2.41
+
+Note that the hold-off pull is about 1 % under the hold-off push, where the plan asks for an equal or larger pull. The surplus (about 20 nA) leaves through the CS tie to the bus, and the static-off glitch cases stay near 1 mV.
+
+Planted faults
+--------------
+
+``bypass_push_rs`` bypasses R_S in the five set push legs. It is not caught: the glitch reaches 4.2 mV at tt, 3.9 mV at slow and 4.5 mV at fast, because the surplus push charge arrives after the channel conducts and flows to the stiff bus. It stays listed as a miss in ``signoff/pending``. ``set_pull_unwired`` and ``lost_idle_cycle`` are caught by the glitch row and the rtl row.

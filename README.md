@@ -22,7 +22,7 @@ bhira-mux is the element-select switch of a PMUT matrix-probe chip on SKY130. It
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, kit devices, estimated wire loads) in the run `signoff run signoff/bhira_mux.toml`. No figure comes from an extracted layout yet, because the core is not drawn yet. The sequencer acts at transistor level in the short scan and through d_cosim of its synthesised netlist, behind kit output buffers, in the long scan, the turn-on and the start-up benches.
+Every figure below comes from the schematic (transistor level, kit devices, estimated wire loads) in the run `signoff run signoff/bhira_mux.toml`. No figure comes from an extracted layout yet, because the core is not drawn yet. The sequencer acts at transistor level in the short scan and the start-up bench, and through d_cosim of its synthesised netlist, behind kit output buffers, in the long scan and the turn-on bench.
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
