@@ -89,6 +89,36 @@ Second review
      - None needed. The window holds at every crossing.
      - ``make crossings`` (outside CI): vgs max 4.72 V at ss, 0 C, low resistors, 4.74 V at ss, 70 C, 4.62 V at ff, 70 C with low supplies, 4.38 V at ff, 70 C with high resistors, 4.33 V at ff, 0 C with low supplies.
 
+Crossings
+---------
+
+``make crossings`` runs the row benches outside CI at five crossings of the specification's ranges: ss at 70 C, ff at 0 C and at 70 C with low supplies (1.62 V, 9.0 V), ss at 0 C with low resistors, and ff at 70 C with high resistors. Every row held, so no crossing needed a row of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - worst at the crossings
+     - where
+   * - ron
+     - 177.9 ohm
+     - ss, 70 C
+   * - glitch
+     - 1.41 mV
+     - ff, 70 C, high resistors
+   * - isolation
+     - 71.6 dB
+     - ff, 70 C, low supplies
+   * - vgs
+     - 4.74 V
+     - ss, 70 C
+   * - droop (70 C)
+     - 2.56 %
+     - ff, high resistors
+   * - startup
+     - 0.20 us
+     - ff, 70 C, low supplies
+
 Design benches
 --------------
 

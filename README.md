@@ -99,7 +99,7 @@ A rising SEL starts a set pulse of 9 clock cycles, and a falling SEL starts a re
 | change | published design | bhira-mux | why |
 |---|---|---|---|
 | voltage | +/-20 V supplies, 38 Vpp | VHV 9 to 10 V, 4 Vpp around 2.5 V, about 4.5 V of gate drive | signal plus gate drive must stay under VHV with 5 V gates |
-| body isolation | DMOS in a 50 V process | nfet_g5v0d10v5 in an isolated p-well over deep n-well, body on CS | back-to-back bodies block either polarity |
+| body isolation | high-voltage DMOS devices | nfet_g5v0d10v5 in an isolated p-well over deep n-well, body on CS | back-to-back bodies block either polarity |
 | resistor | high-resistance poly | res_high_po | the kit's high-value poly with corner and mismatch models |
 | pitch | 327 um x 382 um cell | core planned under 120 um x 120 um | 10 V devices reach 150 ohm with 24 um per device |
 
