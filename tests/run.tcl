@@ -3,7 +3,6 @@
 
 set passed 0
 set failed 0
-set misses {}
 
 proc report {name ok detail} {
     global passed failed
@@ -48,6 +47,5 @@ source tests/cpu_time.tcl
 source tests/rtl_bench.tcl
 
 puts ""
-foreach miss $misses { puts "listed miss: $miss" }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
