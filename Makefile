@@ -2,9 +2,10 @@
 
 SHELL := /bin/bash
 CONFIG := signoff/bhira_mux.toml
-BENCHES := ron glitch isolation vgs droop ton iq scan scan_long startup clamp_iv latch pushpull
+CORE_CONFIG := signoff/bhira_core.toml
+BENCHES := ron glitch isolation vgs droop ton iq scan scan_long startup clamp_iv latch pushpull core_ron
 CORNERS := tt slow fast
-BENCH ?= scan
+BENCH ?= glitch
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 export TMPDIR ?= /tmp
@@ -15,10 +16,38 @@ CORNER_RUN := $(call corner_name,$(CORNER))
 AT := $(if $(VHV),--at vhv=$(VHV)) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
 RTL_NETLIST := build/rtl/bhira_sequencer.spice
+CORE_GDS := build/layout/bhira_core.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim check-input test netlist rtl cosim crossings signoff pending layout drc lvs pex model flow datasheet clean
+.PHONY: all sim check-input test netlist rtl cosim crossings mismatch signoff pending layout drc lvs pex core-png model flow datasheet clean
 
-all: netlist cosim
+all: netlist cosim layout
+
+# Core layout from the kit's device generators
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/bhira_core.tcl
+	@echo "drawing the core"
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) layout/bhira_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "make layout: Magic wrote no $@; see build/layout/magic.log" >&2; tail -20 build/layout/magic.log; exit 1; }
+
+# Checks of the drawn core
+drc: layout
+	signoff run $(CORE_CONFIG) --only drc
+
+lvs: layout
+	signoff run $(CORE_CONFIG) --only lvs
+
+pex: layout
+	signoff extract $(CORE_CONFIG) bhira_core
+
+# Picture of the drawn core for the documents
+PYTHON_EXE ?= python3
+
+core-png: layout
+	$(PYTHON_EXE) doc/render_core.py $(PDK_ROOT)
 
 # Sequencer at gate and transistor level
 netlist: $(RTL_NETLIST)
@@ -41,8 +70,10 @@ rtl: netlist
 	tclsh tests/rtl/bench.tcl
 
 # One bench at one corner
+SIM_CONFIG = $(if $(filter core_ron,$(BENCH)),$(CORE_CONFIG),$(CONFIG))
+
 sim: check-input all
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER_RUN) $(AT) --out build/sim/$(BENCH)
+	signoff sim $(SIM_CONFIG) $(BENCH) --corner $(CORNER_RUN) $(AT) --out build/sim/$(BENCH)
 
 check-input:
 	@if [ -n "$(KIT)" ] && [ "$(KIT)" != sky130 ] && [ "$(KIT)" != sky130A ]; then \
@@ -70,6 +101,10 @@ CROSS_BENCHES ?= ron glitch isolation vgs droop startup
 crossings: all
 	signoff sim benches/crossings/bhira_mux_crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
+# Mismatch record outside CI, 30 fixed seeds at the typical corner
+mismatch: all
+	signoff sim $(CONFIG) glitch iq --corner tt --samples 30 -j $(JOBS) --out build/mismatch
+
 signoff: all
 	signoff run $(CONFIG) -j $(JOBS)
 
@@ -77,7 +112,7 @@ pending:
 	@cat signoff/pending
 
 # Parts not built yet
-layout drc lvs pex model flow datasheet:
+model flow datasheet:
 	@echo "make $@: not built yet; the open items are listed in signoff/pending" >&2; exit 1
 
 clean:

@@ -18,16 +18,6 @@ VCLK3 CK3 CK4 PULSE(0 {vdd} 3.0u 1n 1n 9n 20n 14)
 VCLK4 CK4 CK5 PULSE(0 {vdd} 3.3u 1n 1n 9n 20n 16)
 VCLK5 CK5 0 PULSE(0 {vdd} 4.3u 1n 1n 9n 20n 8)
 
-* time-step guard while the clock runs
-* The kit flip-flops at transistor level miscount with steps above about 0.25 ns, so breakpoints every 0.25 ns cover each clock burst.
-VGUARD0 GUARD GD1 PULSE(0 1 0.2u 0.25n 0.25n 0.25n 1n 300)
-VGUARD1 GD1 GD2 PULSE(0 1 1.2u 0.25n 0.25n 0.25n 1n 100)
-VGUARD2 GD2 GD3 PULSE(0 1 2.0u 0.25n 0.25n 0.25n 1n 320)
-VGUARD3 GD3 GD4 PULSE(0 1 3.0u 0.25n 0.25n 0.25n 1n 280)
-VGUARD4 GD4 GD5 PULSE(0 1 3.3u 0.25n 0.25n 0.25n 1n 320)
-VGUARD5 GD5 0 PULSE(0 1 4.3u 0.25n 0.25n 0.25n 1n 160)
-RGUARD GUARD 0 1k
-
 * pins from kit buffers
 * static off, dynamic off, dynamic select, deselect, static select, deselect
 VRSTIN RSTIN 0 PWL(0 0 0.31u 0 0.311u {vdd})
@@ -48,11 +38,18 @@ XEL XDCR 0 bhira_element
 
 XDUT XDCR BUS CLK RST_N SEL MODE VHV VDD 0 bhira_mux
 
+* KLU factors the sequencer's many small devices faster than the default solver.
+.options klu
+
 .control
 set num_threads=1
 save v(XDCR) v(BUS) v(xdut.set) v(xdut.rst)
+
+* Keep the step under 2 ns: with 10 ns steps the transistor-level flip-flops miscount,
+* which the set pulse check below reports.
 tran 2n 4.5u
 rusage
+
 * bursts, and whether each must pass
 compose starts values 0.6u 1.4u 2.4u 3.7u
 compose passes values 0 0 1 1
@@ -61,8 +58,14 @@ let k = 0
 while k < length(starts)
   let t1 = starts[k] + 0.05u
   let t2 = starts[k] + 2/3.5e6
+  let xpp = -1
+  let bpp = -1
   meas tran xpp pp v(XDCR) from=$&t1 to=$&t2
   meas tran bpp pp v(BUS) from=$&t1 to=$&t2
+  if xpp < 0 | bpp <= 0
+    echo "scan: burst $&k not measured"
+    quit 1
+  end
   let ratio = xpp / bpp
   if passes[k] = 1
     if ratio < 0.7079
@@ -76,22 +79,47 @@ while k < length(starts)
     end
   end
   echo "ratio_$&k = $&ratio"
-  unlet xpp bpp
   let k = k + 1
 end
 
-* set pulse lengths from the sequencer, 9 cycles each
-meas tran set1_on when v(xdut.set)=0.9 rise=1
-meas tran set1_off when v(xdut.set)=0.9 fall=1
-meas tran set2_on when v(xdut.set)=0.9 rise=2
-meas tran set2_off when v(xdut.set)=0.9 fall=2
-let set1_ns = (set1_off - set1_on) * 1e9
-let set2_ns = (set2_off - set2_on) * 1e9
-if abs(set1_ns - 180) > 5 | abs(set2_ns - 180) > 5
-  let errors = errors + 1
-  echo "scan: set pulses lasted $&set1_ns ns and $&set2_ns ns"
+* set and reset pulses of both selects and both deselects
+* RST is already high at the start, held by RST_N, so its n-th deselect pulse ends at fall n+1.
+* A missing pulse counts as an error, because a failed measure keeps no value.
+let set_worst = 0
+compose names values 1 1 2 2
+compose rises values 1 2 1 2
+compose falls values 1 2 2 3
+compose lengths values 180 180 40 40
+let k = 0
+while k < 4
+  set signal = set
+  if names[k] = 2
+    set signal = rst
+  end
+  let t_on = -1
+  let t_off = -1
+  let rise = rises[k]
+  let fall = falls[k]
+  meas tran t_on when v(xdut.$signal)=0.9 rise=$&rise
+  meas tran t_off when v(xdut.$signal)=0.9 fall=$&fall
+  if t_on < 0 | t_off < t_on
+    let errors = errors + 1
+    echo "scan: $signal pulse $&rise missing"
+  else
+    let length_ns = (t_off - t_on) * 1e9
+    let expected = lengths[k]
+    echo "scan: $signal pulse $&rise lasted $&length_ns ns"
+    if abs(length_ns - expected) > 5
+      let errors = errors + 1
+      echo "scan: $signal pulse $&rise should last $&expected ns"
+    end
+    if names[k] = 1
+      let set_worst = max(set_worst, abs(length_ns - expected))
+    end
+  end
+  let k = k + 1
 end
-echo "set_ns = $&set1_ns"
+echo "set_error_ns = $&set_worst"
 echo "errors = $&errors"
 .endc
 .end

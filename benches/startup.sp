@@ -15,10 +15,7 @@ VDD VDD 0 PWL(0 0 {tdd} 0 {tdd + tr} {vdd})
 VDDIO VDDIO 0 PWL(0 0 {tdd} 0 {tdd + tr} {vdd})
 
 * clock burst around the release
-* The kit flip-flops at transistor level miscount with steps above about 0.25 ns, so breakpoints every 0.25 ns cover the burst.
 VCLKIN CLKIN 0 PULSE(0 {vdd} {trel - 0.1u} 1n 1n 9n 20n 12)
-VGUARD GUARD 0 PULSE(0 1 {trel - 0.1u} 0.25n 0.25n 0.25n 1n 240)
-RGUARD GUARD 0 1k
 
 * pins from kit buffers, deselected in dynamic mode
 VRSTIN RSTIN 0 PWL(0 0 {trel} 0 {trel + 1n} {vdd})
@@ -37,6 +34,9 @@ XDUT XDCR BUS CLK RST_N SEL MODE VHV VDD 0 bhira_mux
 * latch starts on
 .ic v(xdut.xcore.g)=4
 
+* KLU factors the sequencer's many small devices faster than the default solver.
+.options klu
+
 .control
 set num_threads=1
 set settle_worst = 0
@@ -46,12 +46,24 @@ foreach ramp 1e-6 100e-6
     alterparam tr = $ramp
     alterparam vdd_first = $first
     reset
-    save @m.xdut.xbias.xmb.msky130_fd_pr__nfet_01v8[id] v(xdut.xcore.g) v(xdut.xcore.cs)
+    save @m.xdut.xbias.xmb.msky130_fd_pr__nfet_01v8[id] v(xdut.xcore.g) v(xdut.xcore.cs) v(xdut.rst)
     let t_up = 2e-6 + 2 * $ramp
     let t_end = t_up + 19.5e-6
     let t_off = t_up + 21.5e-6
     let t_stop = t_up + 22e-6
-    tran 20n $&t_stop uic
+    * Long steps cover the ramps. The transistor-level flip-flops can miscount under long
+    * steps, so the reset pulse after the release is checked below.
+    tran 500n $&t_stop uic
+
+    * reset pulse after the release, behind the two-stage synchroniser
+    let t_release = t_up + 20e-6
+    let t_rst = -1
+    meas tran t_rst when v(xdut.rst)=0.9 fall=1
+    let rst_ns = (t_rst - t_release) * 1e9
+    if t_rst < 0 | rst_ns < 40 | rst_ns > 140
+      echo "startup: no reset pulse of 2 cycles after the release (RST fell $&rst_ns ns after it)"
+      quit 1
+    end
 
     * settle after both supplies are up, and the gate after the release
     let ibias = @m.xdut.xbias.xmb.msky130_fd_pr__nfet_01v8[id]
@@ -73,7 +85,7 @@ foreach ramp 1e-6 100e-6
       let settle = 0
     end
     meas tran vgs_end find vgs at=$&t_off
-    echo "ramp $ramp s, VDD first $first: settle $&settle us, bias $&ifinal A, Vgs after release $&vgs_end V"
+    echo "ramp $ramp s, VDD first $first: settle $&settle us, bias $&ifinal A, reset fell $&rst_ns ns after the release, Vgs after release $&vgs_end V"
     if settle > $settle_worst
       set settle_worst = $&settle
     end

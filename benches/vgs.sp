@@ -37,31 +37,39 @@ tran 1n 21u
 let vgs = v(xcore.g) - v(xcore.cs)
 let vgbs = v(xcore.gb) - v(xcore.cs)
 let vds = v(xcore.d) - v(xcore.cs)
+let vgd = abs(v(xcore.g) - v(xcore.d))
 
 * find the peaks after the first reset
 let g_static = 1e30
 let g_dynamic = 1e30
 let gb_peak = 1e30
 let d_peak = 1e30
+let gd_peak = 1e30
 let g_bottom = 1e30
 meas tran g_static max vgs from=1.9u to=10u
 meas tran g_dynamic max vgs from=13.9u to=21u
 meas tran gb_peak max vgbs from=1.9u to=21u
 meas tran d_peak max vds from=1.9u to=21u
+meas tran gd_peak max vgd from=1.9u to=21u
 meas tran g_bottom min vgs from=6u to=8.5u
 
 * report only if every measure ran
-if g_static > 1e29 | g_dynamic > 1e29 | gb_peak > 1e29 | d_peak > 1e29 | g_bottom > 1e29
+if g_static > 1e29 | g_dynamic > 1e29 | gb_peak > 1e29 | d_peak > 1e29 | gd_peak > 1e29 | g_bottom > 1e29
   echo "vgs: a measure did not run"
   quit 1
 end
 let g_peak = max(g_static, g_dynamic)
+
+* other island gates: MN1 (GB-CS), the clamp's top device (D-CS) and the peak-hold pfet (G-D)
+let island = max(max(gb_peak, d_peak), gd_peak)
 echo "g_static_v = $&g_static"
 echo "g_dynamic_v = $&g_dynamic"
 echo "g_burst_min_v = $&g_bottom"
 echo "g_cs_v = $&g_peak"
 echo "gb_cs_v = $&gb_peak"
 echo "d_cs_v = $&d_peak"
+echo "g_d_v = $&gd_peak"
+echo "island_v = $&island"
 echo "max_v = $&g_peak"
 .endc
 .end

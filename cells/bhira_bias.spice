@@ -10,7 +10,7 @@ XP2 NBIAS PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8
 * MA diode, MB with R_S is the unit leg that the driver copies
 XMA NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XMB PG NBIAS RS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XRS RS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
+XRS RS VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 
 * start-up
 * SU sits at VDD until NBIAS turns MK on, then MS pulls no current

@@ -7,7 +7,7 @@
 * the 5 V devices send a fifth of their current into the body, and push and pull
 * would no longer match.
 XMVM MVA NBIAS MVR VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XRVM MVR VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
+XRVM MVR VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 XCVM VMID VDD MVA VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * each diode in its own n-well, tied to its source
 XPV1 MV1 MV1 VHV VHV sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -20,19 +20,19 @@ XCVT VHV VTOP sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * set push legs
 * five unit copies give 8 uA at slow, enough to ramp the gate within the set pulse
 XMSP1 SPA NBIAS SPR1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XRSP1 SPR1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
+XRSP1 SPR1 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 XMSP2 SPA NBIAS SPR2 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XRSP2 SPR2 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
+XRSP2 SPR2 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 XMSP3 SPA NBIAS SPR3 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XRSP3 SPR3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
+XRSP3 SPR3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 XMSP4 SPA NBIAS SPR4 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XRSP4 SPR4 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
+XRSP4 SPR4 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 XMSP5 SPA NBIAS SPR5 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XRSP5 SPR5 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
+XRSP5 SPR5 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 
 * hold-on push leg
 XMHP HPA NBIAS HPR VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XRHP HPR VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
+XRHP HPR VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 
 * set push cascodes and mirror into D
 * The switched cascodes are long because at l=0.5 they leak 200 pA at 70 C with 4 V across,
@@ -51,15 +51,15 @@ XPSC D VTOP SPE VHV sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 
 * set pull legs
 XMSL1 SLA NBIAS SLR1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XRSL1 SLR1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
+XRSL1 SLR1 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 XMSL2 SLA NBIAS SLR2 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XRSL2 SLR2 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
+XRSL2 SLR2 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 XMSL3 SLA NBIAS SLR3 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XRSL3 SLR3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
+XRSL3 SLR3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 XMSL4 SLA NBIAS SLR4 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XRSL4 SLR4 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
+XRSL4 SLR4 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 XMSL5 SLA NBIAS SLR5 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XRSL5 SLR5 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
+XRSL5 SLR5 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 
 * set pull cascodes from GB
 XCSL1 SLB SET SLA VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
@@ -68,40 +68,58 @@ XCSL2 GB VMID SLB VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=
 * reset push legs
 * every push has a pull of the same leg count, so the island ends each pulse with no net charge
 XMRP1 RPA NBIAS RPR1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XRRP1 RPR1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
+XRRP1 RPR1 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 XMRP2 RPA NBIAS RPR2 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XRRP2 RPR2 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
+XRRP2 RPR2 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 XMRP3 RPA NBIAS RPR3 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XRRP3 RPR3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
+XRRP3 RPR3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 XMRP4 RPA NBIAS RPR4 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XRRP4 RPR4 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
+XRRP4 RPR4 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 
 * hold-off push leg
-XMFP FPA NBIAS FPR VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XRFP FPR VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
+* R_S is four narrow bars, eight times the unit's, for a fifth of the unit current. Whatever the
+* hold-off push and pull differ by leaves through the CS tie and offsets CS from the bus, so both
+* are kept small.
+XMFP FPA NBIAS FPR1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+XRFP1 FPR1 FPR2 VSS sky130_fd_pr__res_high_po_0p35 l=60
+XRFP2 FPR2 FPR3 VSS sky130_fd_pr__res_high_po_0p35 l=60
+XRFP3 FPR3 FPR4 VSS sky130_fd_pr__res_high_po_0p35 l=60
+XRFP4 FPR4 VSS VSS sky130_fd_pr__res_high_po_0p35 l=60
 
 * reset push cascodes and mirror into GB
 XCRP1 RPB RST RPA VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XCFP1 RPB HOFF FPA VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCRP2 RPC VMID RPB VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCRP3 RPD VTOP RPC VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPRP0 RPD RPD VHV VHV sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPRP1 RPE RPD VHV VHV sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPRC GB VTOP RPE VHV sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* hold-off push cascodes and its own mirror into GB
+* At 0.4 uA the reset mirror would run in weak inversion, where its offset is largest. This
+* mirror is long enough to stay in strong inversion.
+XCFP1 FPB HOFF FPA VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCFP2 FPC VMID FPB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCFP3 FPD VTOP FPC VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPFP0 FPD FPD VHV VHV sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPFP1 FPE FPD VHV VHV sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPFC GB VTOP FPE VHV sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * reset pull legs
 XMRL1 RLA NBIAS RLR1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XRRL1 RLR1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
+XRRL1 RLR1 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 XMRL2 RLA NBIAS RLR2 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XRRL2 RLR2 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
+XRRL2 RLR2 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 XMRL3 RLA NBIAS RLR3 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XRRL3 RLR3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
+XRRL3 RLR3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 XMRL4 RLA NBIAS RLR4 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XRRL4 RLR4 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
+XRRL4 RLR4 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 
-* hold-off pull leg
-XMFL FLA NBIAS FLR VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XRFL FLR VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
+* hold-off pull leg, the push leg's twin
+XMFL FLA NBIAS FLR1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+XRFL1 FLR1 FLR2 VSS sky130_fd_pr__res_high_po_0p35 l=60
+XRFL2 FLR2 FLR3 VSS sky130_fd_pr__res_high_po_0p35 l=60
+XRFL3 FLR3 FLR4 VSS sky130_fd_pr__res_high_po_0p35 l=60
+XRFL4 FLR4 VSS VSS sky130_fd_pr__res_high_po_0p35 l=60
 
 * reset pull cascodes from G
 XCRL1 RLB RST RLA VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6

@@ -6,7 +6,4 @@
 XM1 XDCR G CS CS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=24 nf=4 ad=3.6 as=3.6 pd=30 ps=30
 XM2 BUS G CS CS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=24 nf=4 ad=3.6 as=3.6 pd=30 ps=30
 
-* p-well to deep n-well junction, 150 um2 and 50 um of edge, reverse biased by at least 4.5 V
-* The kit's parasitic diode models carry no DC current and break current balance on a shared node in ngspice 45, so the junction is carried as its capacitance at 5 V reverse bias.
-CPWDN CS VHV 25f
 .ends bhira_switch

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second review of the plan followed. Each finding below gives its failing case, its severity, the fix that the design carries and the run that covers it. Figures are from the schematic, run with ``signoff run signoff/bhira_mux.toml`` (rows) or ``signoff sim signoff/bhira_mux.toml BENCH --corner tt,slow,fast`` (design benches), unless a row says otherwise.
+The plan was reviewed before any design work, and a second review of the plan followed. The first cut of the circuit was reviewed in turn. Each finding below gives its failing case, its severity, the fix that the design carries and the run that covers it. The figures of the two reviews of the plan are from the schematic of the first cut. All other figures are from the extracted core, run with ``signoff run signoff/bhira_mux.toml`` (rows) or ``signoff sim`` with the configuration and bench named (design benches and crossings), unless a row says otherwise.
 
 First review
 ------------
@@ -89,10 +89,50 @@ Second review
      - None needed. The window holds at every crossing.
      - ``make crossings`` (outside CI): vgs max 4.72 V at ss, 0 C, low resistors, 4.74 V at ss, 70 C, 4.62 V at ff, 70 C with low supplies, 4.38 V at ff, 70 C with high resistors, 4.33 V at ff, 0 C with low supplies.
 
+Review of the first cut
+-----------------------
+
+The first cut, a schematic that met every row at tt, slow and fast, was reviewed by reading its netlists and benches and by running further cases on copies of it. The findings and their fixes are below. Figures after the fix come from the extracted core unless a row says otherwise, and name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R9
+     - The planted R_S bypass in the set push legs was registered against the glitch row, which it moved only from 1.0 to 4.2 mV, while it drove the switch gate to 5.92 V at tt.
+     - fault misregistered
+     - ``bypass_push_rs`` is registered against the vgs row. Because the core is now simulated from its layout, the patch shorts R_S in the layout script and in the schematic alike.
+     - Fault run of ``signoff run signoff/bhira_mux.toml``. With the patch, the gate reaches 5.09 V at tt and 5.28 V at fast (``signoff sim`` on a patched copy, extracted core).
+   * - R10
+     - MN1's gate GB reached 5.16 to 5.33 V above CS at the end of each reset pulse and the drive node D reached 5.4 V. The peak-hold pfet saw up to 4.84 V from G to D.
+     - risks oxide
+     - The cause is the charge that the switched cascode gates inject at the end of each pulse, which the pfet mirror delivers into a soft clamp. The clamp devices are 2 um wide instead of 0.75 um, so the same charge lifts D and GB far less. Both clamps keep three devices, because a two-device GB clamp let the gate drift below CS after a blocked burst (see Design failures, section Two-device latch clamp).
+     - Own row ``island_gate`` (vgs.island_v, at most 5.0 V) at every corner, and ``make crossings``.
+   * - R11
+     - In static off the hold-off push and pull differed by a few percent between seeds, the difference flowed through the 1 Mohm CS tie, and the next select shared a CS offset of 64 to 208 mV onto the element. With 30 seeds the glitch reached 3.55 mV.
+     - degrades glitch margin
+     - The hold-off legs carry a source resistor of four narrow bars, eight times the unit's, so the hold-off current is about 0.43 uA instead of 1.9 uA. The hold-off push has its own long pfet mirror (w=1, l=8), which runs in strong inversion where its offset is small. With 12 seeds of the pushpull design bench the push and pull differ by at most 19 nA, against 165 nA before.
+     - ``make mismatch``: 30 seeds of glitch at tt give 1.31 mV mean, 0.04 mV sigma and 1.39 mV worst. The 8-seed row ``glitch_mismatch`` runs in CI.
+   * - R12
+     - The README gave 43.9 s and 24.4 s of CPU for the two scans while the CI run printed 505 to 541 s and 81 s, and ``make sim`` defaulted to the 9-minute scan.
+     - wrong figure
+     - The 0.25 ns breakpoint guards are gone from the short scan and the start-up bench. They forced ten times the time points that the flip-flops need. The short scan keeps a 2 ns step limit and checks the length of every set and reset pulse, so a miscount fails the row. Both benches use the KLU solver. ``make sim`` runs the glitch bench by default. Every CPU figure in the README is taken from the run it names.
+     - ``scan.cpu_s`` printed in every CI run. The start-up bench checks the reset pulse after every release.
+   * - R13
+     - In dynamic off GB decays to 0.74 to 0.88 V within about 100 us at 70 C, so the off state rests on G holding no charge.
+     - note
+     - None in the circuit. The README says how each state is held in each mode, and the datasheet will repeat it.
+     - README, section Operation.
+
 Crossings
 ---------
 
-``make crossings`` runs the row benches outside CI at five crossings of the specification's ranges: ss at 70 C, ff at 0 C and at 70 C with low supplies (1.62 V, 9.0 V), ss at 0 C with low resistors, and ff at 70 C with high resistors. Every row held, so no crossing needed a row of its own.
+``make crossings`` runs the row benches outside CI on the extracted core at five crossings of the specification's ranges: ss at 70 C, ff at 0 C and at 70 C with low supplies (1.62 V, 9.0 V), ss at 0 C with low resistors, and ff at 70 C with high resistors. Every row held, so no crossing needed a row of its own.
 
 .. list-table::
    :header-rows: 1
@@ -101,28 +141,36 @@ Crossings
      - worst at the crossings
      - where
    * - ron
-     - 177.9 ohm
+     - 204.8 ohm
      - ss, 70 C
    * - glitch
-     - 1.41 mV
-     - ff, 70 C, high resistors
+     - 1.50 mV
+     - ff, 70 C, low supplies
    * - isolation
-     - 71.6 dB
+     - 69.2 dB
      - ff, 70 C, low supplies
    * - vgs
-     - 4.74 V
-     - ss, 70 C
+     - 4.03 V
+     - ss, 0 C, low resistors
+   * - island gates (vgs.island_v)
+     - 4.63 V
+     - ss, 0 C, low resistors
    * - droop (70 C)
-     - 2.56 %
+     - 3.72 %
      - ff, high resistors
    * - startup
-     - 0.20 us
-     - ff, 70 C, low supplies
+     - 0.26 us
+     - ss, 0 C, low resistors
+   * - gate after power-up (startup.vgs_after_release_v)
+     - 0.21 V
+     - ff, 0 C, low supplies, 1 us ramps
+
+The gate after power-up at ff, 0 C with low supplies ends 0.21 V below CS after the 1 us ramps, against tens of microvolts elsewhere. The switch is then further off, and the row allows 0.5 V either way.
 
 Design benches
 --------------
 
-Clamp and gate diode (clamp_iv, schematic, forced currents)
+Clamp and gate diode (clamp_iv, forced currents, ``signoff sim signoff/bhira_mux.toml clamp_iv --corner tt,slow,fast``)
 
 .. list-table::
    :header-rows: 1
@@ -133,34 +181,34 @@ Clamp and gate diode (clamp_iv, schematic, forced currents)
      - diode, slow (V)
      - diode, fast (V)
    * - 0.1 uA
-     - 3.42
-     - 2.72
+     - 3.25
+     - 2.56
      - 0.69
      - 0.52
    * - 1 uA
-     - 3.91
-     - 3.33
+     - 3.67
+     - 3.09
      - 0.88
      - 0.65
    * - 3 uA
-     - 4.31
-     - 3.80
+     - 3.94
+     - 3.42
      - 0.96
      - 0.79
    * - 10 uA
-     - 5.10
-     - 4.70
+     - 4.41
+     - 3.99
      - 1.02
      - 0.89
    * - 20 uA
-     - 5.86
-     - 5.56
+     - 4.84
+     - 4.50
      - 1.04
      - 0.93
 
-The clamp is three diode-connected nfet_g5v0d10v5 devices with their bodies on CS, so the upper devices see body bias. The bench mirrors its pulse legs with ideal current-controlled sources, so it serves only to choose the stack.
+The clamp is three diode-connected nfet_g5v0d10v5 devices, 2 um wide, with their bodies on CS, so the upper devices see body bias. The bench mirrors its pulse legs with ideal current-controlled sources, so it serves only to choose the stack, and it simulates the clamp's schematic.
 
-Push and pull currents (pushpull, uA)
+Push and pull currents (pushpull, uA, schematic of the driver, ``signoff sim signoff/bhira_mux.toml pushpull --corner tt,slow,fast``)
 
 .. list-table::
    :header-rows: 1
@@ -179,28 +227,28 @@ Push and pull currents (pushpull, uA)
      - 7.46
      - 7.52
      - 1.89
-     - 1.89
-     - 1.88
+     - 0.431
+     - 0.428
    * - slow
      - 7.70
      - 7.85
      - 6.19
      - 6.28
      - 1.58
-     - 1.58
-     - 1.57
+     - 0.364
+     - 0.362
    * - fast
      - 11.89
      - 12.02
      - 9.57
      - 9.63
      - 2.43
-     - 2.43
-     - 2.41
+     - 0.545
+     - 0.546
 
-Note that the hold-off pull is about 1 % under the hold-off push, where the plan asks for an equal or larger pull. The surplus (about 20 nA) leaves through the CS tie to the bus, and the static-off glitch cases stay near 1 mV.
+The hold-off pull is within 0.8 % of the hold-off push at every corner. With 12 mismatch seeds at tt (``--samples 12``) the two differ by at most 19 nA.
 
 Planted faults
 --------------
 
-``bypass_push_rs`` bypasses R_S in the five set push legs. It is not caught: the glitch reaches 4.2 mV at tt, 3.9 mV at slow and 4.5 mV at fast, because the surplus push charge arrives after the channel conducts and flows to the stiff bus. It stays listed as a miss in ``signoff/pending``. ``set_pull_unwired`` and ``lost_idle_cycle`` are caught by the glitch row and the rtl row.
+``bypass_push_rs`` shorts R_S in the five set push legs, in the layout and the schematic. It is caught by the vgs row: the gate reaches 5.09 V at tt and 5.28 V at fast. ``set_pull_on_hon`` takes the set pull cascode's gate from the HON track, and the glitch row catches it with 31.3 mV at tt and 26.9 mV at slow. ``lost_idle_cycle`` is caught by the rtl row. ``pwell_tap_off_cs`` leaves the island's p-well tap off CS in the layout script and is caught by the LVS check of the drawn core. Each figure comes from ``signoff sim`` on a patched copy with the layout redrawn.

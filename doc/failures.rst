@@ -90,3 +90,59 @@ The sequencer testbench drove different pins in Icarus and Verilator from the sa
 Cause: the two simulators evaluate the arguments of one call in a different order.
 
 Fix: each random value is drawn into its own variable before the call.
+
+Island gates above 5 V at the end of each pulse
+-----------------------------------------------
+
+With clamp devices 0.75 um wide, GB reached 5.33 V above CS at the end of each reset pulse at fast and D reached 5.38 V at the end of each set pulse, against 4.85 V and 5.0 V during the pulses (schematic).
+
+Cause: when SET or RST falls, the gate of the switched cascode pulls charge out of the cascode chain, and the pfet mirror answers with a short burst of current into the clamped node. The narrow clamp stack lets that charge lift the node by 0.3 to 0.5 V.
+
+Fix: the clamp devices are 2 um wide. D and GB then stay under 4.7 V at every corner, and the held gate-source voltage is 3.7 to 4.0 V.
+
+Two-device latch clamp
+----------------------
+
+A clamp of two devices on GB kept GB near 3.1 V. The reselect after a blocked burst in dynamic off then gave 1.38 mV at tt and 2.07 mV at fast, against 0.98 mV and 1.54 mV with three devices (schematic).
+
+Cause: GB starts lower and decays below MN1's threshold sooner, so during the burst G follows CS down and is left 0.34 V below CS when CS returns through its tie. The next set pulse has that much more to charge.
+
+Fix: both clamps are the same three-device stack.
+
+Hold-off offset on CS
+---------------------
+
+With 30 seeds the reselect after static off reached 3.55 mV (schematic).
+
+Cause: the hold-off push and pull each carried a whole unit current of 1.9 uA, and the push went through the reset mirror, which runs in weak inversion at that current. Their difference of up to 165 nA left through the 1 Mohm CS tie.
+
+Fix: the hold-off legs carry about 0.43 uA through a source resistor of four narrow bars, and the hold-off push has its own mirror, 8 um long, in strong inversion. The difference is within 19 nA over 12 seeds, and the worst glitch of 30 seeds is 1.39 mV (extracted core).
+
+Short scan passed a missing pulse
+---------------------------------
+
+With the step limit of the short scan raised to 10 ns, the transistor-level flip-flops miscounted. The first set pulse lasted 140 ns and the second never came, yet the bench printed errors = 0.
+
+Cause: the measure of the second pulse failed, the expression that used it was skipped, and the error count was left as it was.
+
+Fix: every pulse measure starts from an impossible value and a missing or wrong pulse counts as an error. The scan keeps a 2 ns step limit.
+
+Breakpoint guards slowed the scans
+----------------------------------
+
+The short scan took 654 s of CPU at tt and the start-up bench 719 s.
+
+Cause: the 0.25 ns breakpoint guards across each clock burst made ngspice take about ten times the time points that the flip-flops need, because it also shortens the step after every breakpoint.
+
+Fix: the guards are gone. The short scan keeps its 2 ns step limit and checks every pulse, and the start-up bench checks the reset pulse after each release. Both use the KLU solver, so the short scan takes 138 s and the start-up bench about 150 s at tt and slow.
+
+Layout rules met while drawing the core
+---------------------------------------
+
+Magic's full rules and the kit's KLayout deck reported three kinds of error on the first drawings of the blocks.
+
+- Every n-diffusion of the legs must lie within 15 um of a substrate tap. Two tap strips, under and over the leg transistors, were added, which made the legs block 2 um taller.
+- The thick-oxide marker that each generated 5 V device carries left gaps under 0.7 um between neighbouring devices on the island, which KLayout's rule hvi.2a refuses. The devices are spaced so that the markers either touch or keep 0.7 um.
+- Unrelated met3 must keep 1.34 um from a MIM capacitor (capm.11), so the CS port of the mirror block sits in its corner and the other ports keep clear of the plates.
+
+A clamp stack drawn with shared diffusion could not tie each diode's gate to its own strip within the li spacing rules, so each stack is one generator call of three fingers without shared diffusion, wired in series.
