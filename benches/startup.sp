@@ -17,6 +17,13 @@ VDDIO VDDIO 0 PWL(0 0 {tdd} 0 {tdd + tr} {vdd})
 * clock burst around the release
 VCLKIN CLKIN 0 PULSE(0 {vdd} {trel - 0.1u} 1n 1n 9n 20n 12)
 
+* time-step guard at each clock edge
+* Breakpoints every 0.25 ns over the 2 ns after each edge keep the transistor-level flip-flops
+* from miscounting under the long steps of the ramps.
+VGUARD0 GUARD GD1 PULSE(0 1 {trel - 0.1u} 0.25n 0.25n 0.25n 10n 24)
+VGUARD1 GD1 0 PULSE(0 1 {trel - 0.1u + 1n} 0.25n 0.25n 0.25n 10n 24)
+RGUARD GUARD 0 1k
+
 * pins from kit buffers, deselected in dynamic mode
 VRSTIN RSTIN 0 PWL(0 0 {trel} 0 {trel + 1n} {vdd})
 XBCLK CLKIN 0 0 VDDIO VDDIO CLK sky130_fd_sc_hd__buf_2
@@ -51,8 +58,8 @@ foreach ramp 1e-6 100e-6
     let t_end = t_up + 19.5e-6
     let t_off = t_up + 21.5e-6
     let t_stop = t_up + 22e-6
-    * Long steps cover the ramps. The transistor-level flip-flops can miscount under long
-    * steps, so the reset pulse after the release is checked below.
+    * Long steps cover the ramps. The reset pulse after the release is checked below, because
+    * a miscount of the flip-flops would leave it out.
     tran 500n $&t_stop uic
 
     * reset pulse after the release, behind the two-stage synchroniser

@@ -132,9 +132,9 @@ Breakpoint guards slowed the scans
 
 The short scan took 654 s of CPU at tt and the start-up bench 719 s.
 
-Cause: the 0.25 ns breakpoint guards across each clock burst made ngspice take about ten times the time points that the flip-flops need, because it also shortens the step after every breakpoint.
+Cause: breakpoints every 0.25 ns across each whole clock burst made ngspice take far more time points than the flip-flops need, because it also shortens the step after every breakpoint. Without any guard the scan took 166 s at tt, but at fast the flip-flops then miscounted: the second select and both deselect pulses never came.
 
-Fix: the guards are gone. The short scan keeps its 2 ns step limit and checks every pulse, and the start-up bench checks the reset pulse after each release. Both use the KLU solver, so the short scan takes 138 s and the start-up bench about 150 s at tt and slow.
+Fix: the short scan places breakpoints every 0.25 ns only over the 2 ns after each clock edge, keeps its 2 ns step limit, and checks every set and reset pulse. It takes 168 to 175 s at tt, slow and fast, against 509 s at fast with the full guard. The start-up bench guards the edges of its one clock burst in the same way, takes long steps over the supply ramps and checks the reset pulse after each release. It takes 134 s at fast. Both use the KLU solver.
 
 Layout rules met while drawing the core
 ---------------------------------------

@@ -1,6 +1,6 @@
 # bhira-mux
 
-bhira-mux is the element-select switch of a PMUT matrix-probe chip on SKY130. It connects one transducer element to one column bus, passes 4 Vpp bipolar transmit pulses around 2.5 V when selected and blocks them when not. The switch is a back-to-back nfet_g5v0d10v5 pair in an isolated p-well whose body is the floating common source. A pulse-triggered floating gate driver sets and resets a latch on that island, and its pulse currents come from nfet_01v8 copies of the bias reference with res_high_po source resistors. Those source resistors are the low-injection technique of the design it ports (Tileable ultrasound array modules with multiplexing ASICs, section II.D). A SystemVerilog sequencer turns the select and mode pins into set, reset and hold pulses.
+bhira-mux is the element-select switch of a PMUT matrix-probe chip on SKY130. It connects one transducer element to one column bus, passes 4 Vpp bipolar transmit pulses around 2.5 V when selected and blocks them when not. The switch is a back-to-back nfet_g5v0d10v5 pair in an isolated p-well whose body is the floating common source. A pulse-triggered floating gate driver sets and resets a latch on that island, and its pulse currents come from nfet_01v8 copies of the bias reference with res_high_po source resistors. Those source resistors are the low-injection technique of the design it ports (Tileable ultrasound array modules with multiplexing ASICs, section II.D). A SystemVerilog sequencer turns the select and mode pins into set, reset and hold pulses. The switch, driver and clamps form the drawn core, bhira_core, which every bench simulates from its extracted layout.
 
 ```
                 VDD                               VHV
@@ -22,27 +22,34 @@ bhira-mux is the element-select switch of a PMUT matrix-probe chip on SKY130. It
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, kit devices, estimated wire loads) in the run `signoff run signoff/bhira_mux.toml`. No figure comes from an extracted layout yet, because the core is not drawn yet. The sequencer acts at transistor level in the short scan and the start-up bench, and through d_cosim of its synthesised netlist, behind kit output buffers, in the long scan and the turn-on bench.
+The figures below come from the run `signoff run signoff/bhira_mux.toml` of `make test` (see Getting started). In every bench that holds the core, the core is the extraction of the drawn layout (Magic, capacitance only). The bias reference and the kit's pin buffers stay schematics, which is why signoff reports each row as met on the schematic. The sequencer acts at transistor level in the short scan and the start-up bench, and through d_cosim of its synthesised netlist, behind kit output buffers, in the long scan and the turn-on bench.
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| on-resistance, 0.5 to 4.5 V, both modes (ohm) | at most 400 | 151.7 | 147.6 | 166.3 | schematic |
-| peak glitch at the element (mV) | at most 20 | 1.05 | 0.92 | 1.53 | schematic |
-| peak glitch, 8 mismatch samples (mV) | at most 20 | 2.13 worst | | | schematic |
-| off-isolation at 3.5 MHz (dB) | at least 40 | 72.2 | 72.6 | 71.5 | schematic |
-| gate-source voltage during a 4 Vpp pulse (V) | at most 5.0 | 4.51 | 4.46 | 4.69 | schematic |
-| dynamic gate droop over 200 us at 70 C (%) | at most 10 | 2.17 | 2.03 | 2.41 | schematic |
-| select edge to switch on (ns) | at most 200 | | 101.2 | | schematic |
-| static VHV current (uA) | at most 20 | 5.67 | | | schematic |
-| static VHV current, 8 mismatch samples (uA) | at most 20 | 5.90 worst | | | schematic |
-| short scan errors, transistor-level sequencer | 0 | 0 | 0 | 0 | schematic |
-| short scan CPU time (s) | | 43.9 | 43.5 | 43.8 | schematic |
-| long scan errors, 16 events | 0 | 0 | | | schematic |
-| long scan CPU time (s) | | 24.4 | | | schematic |
-| bias settling after both supplies are up (us) | at most 20 | 0.07 | 0.16 | 0.00 | schematic |
-| gate-source voltage after power-up with the latch on (V) | at most 0.5 | 0.00003 | 0.00004 | 0.00003 | schematic |
+@@TABLE@@
 
-Both stretch rows are met on the schematic (on-resistance under 250 ohm, glitch under 5 mV). The open items, with their reasons, are listed in `signoff/pending`, which `make test` prints.
+Both stretch rows are met (on-resistance under 250 ohm, glitch under 5 mV). The drawn core alone, with the bias schematic and kit-cell pin drivers around it, gives @@CORE_RON@@ in `signoff run signoff/bhira_core.toml`, which also reports zero DRC errors in Magic's full rules and the kit's KLayout deck and an LVS match. The open items, with their reasons, are listed in `signoff/pending`, which `make test` prints.
+
+## Layout
+
+![Drawn core](doc/bhira_core.png)
+
+The drawn core measures @@AREA@@ (signoff figure bhira_core.area_um2). Its layout is drawn by `layout/bhira_core.tcl` from the kit's Magic device generators, with every wire placed by coordinates. The picture is generated by `make core-png` (doc/render_core.py) from the GDS that `make layout` writes.
+
+The core contains three blocks and the wiring between them. The island in the lower right holds the switch pair, both clamps and the latch in one isolated p-well over deep n-well, with its p-tap ring on CS and an n-well ring on VHV. M1 and M2 are one row of eight fingers whose drains alternate XDCR and BUS around shared CS sources. XDCR leaves on the east edge and BUS on the west edge, and no wire of one crosses the other. The pulse legs on the left are one array of identical unit cells, each an nfet_01v8 with its straight res_high_po bar, with a dummy at each end and each push leg beside its pull leg. The cascodes sit in a row above the legs. The block along the top holds the pfet mirrors in n-wells on VHV, the cascode bias chain, the three MIM capacitors and the CS tie of 18 straight bars. A channel of met4 tracks joins the blocks.
+
+Magic extracts no junction diode. The p-well to deep n-well junction appears as a capacitance of 28.3 fF from CS to VHV, and the n-well of the peak-hold pfet, which is tied to G, appears as part of the capacitance from G to VSS (5.6 fF with the wiring). No pfet well sits on D. The extraction therefore carries these junctions as their capacitances only, as the schematic did, and their reverse currents are not modelled.
+
+## Mismatch and crossings
+
+`make mismatch` runs 30 fixed seeds of the glitch and static-current benches at tt on the extracted core, outside CI (`signoff sim signoff/bhira_mux.toml glitch iq --corner tt --samples 30`). The mean and sigma below were computed from the 30 values of its spec/values.csv.
+
+| figure | mean | sigma | worst | limit |
+|---|---|---|---|---|
+| peak glitch (mV) | 1.31 | 0.04 | 1.39 | 20 |
+| static VHV current (uA) | 5.66 | 0.21 | 6.11 | 20 |
+
+`make crossings` runs the row benches outside CI at five crossings of the specification's ranges (ss at 70 C, ff at 0 C and at 70 C with low supplies, ss at 0 C with low resistors, ff at 70 C with high resistors). On the extracted core every row held: on-resistance 204.8 ohm worst (ss, 70 C), glitch 1.50 mV, isolation 69.2 dB, gate-source voltage 4.03 V, island gates 4.63 V, droop 3.72 %, bias start-up 0.26 us. The design review lists where each worst case occurs.
 
 ## Getting started
 
@@ -52,7 +59,7 @@ You need the SKY130 PDK (sky130A) under `$PDK_ROOT`. Run one bench at one corner
 make sim BENCH=glitch CORNER=ss VHV=9.0 TEMP=0
 ```
 
-`BENCH` is one of ron, glitch, isolation, vgs, droop, ton, iq, scan, scan_long, startup, or the design benches clamp_iv, latch and pushpull. `CORNER` is tt, slow or fast (ss and ff name slow and fast). `VHV`, `VDD` and `TEMP` override the corner's values. The run folder is `build/sim/BENCH`. The default is the scan bench at tt.
+`BENCH` is one of ron, glitch, isolation, vgs, droop, ton, iq, scan, scan_long, startup, core_ron, or the design benches clamp_iv, latch and pushpull. `CORNER` is tt, slow or fast (ss and ff name slow and fast). `VHV`, `VDD` and `TEMP` override the corner's values. The run folder is `build/sim/BENCH`. The default is the glitch bench at tt, which takes about two minutes.
 
 Build everything from source, run the project's own tests and the whole sign-off with
 
@@ -60,19 +67,33 @@ Build everything from source, run the project's own tests and the whole sign-off
 make test
 ```
 
-`make rtl` runs the sequencer testbench in Icarus Verilog and Verilator. `make crossings` runs the row benches outside sign-off at the crossings of the specification's ranges: slow at 70 C, fast at 0 C and at 70 C with low supplies, slow at 0 C with low resistors, and fast at 70 C with high resistors.
+| target | what it does |
+|---|---|
+| `make layout` | draws the core with Magic into build/layout/bhira_core.gds |
+| `make drc` | DRC of the core in Magic's full rules and the kit's KLayout deck |
+| `make lvs` | Magic extraction and netgen match against cells/bhira_core.spice |
+| `make pex` | capacitance extraction, written to build/extracted/bhira_core.spice |
+| `make rtl` | the sequencer testbench in Icarus Verilog and Verilator |
+| `make mismatch` | 30 seeds of glitch and static current at tt, outside CI |
+| `make crossings` | the row benches at the crossings of the specification's ranges, outside CI |
+| `make core-png` | the picture of the drawn core |
+
+`make drc`, `make lvs` and `make pex` run the project's sign-off command on the core's configuration, so their results are exactly those of CI.
 
 ## Tools
 
 | tool | used for |
 |---|---|
 | ngspice 45 | every bench, with XSPICE d_cosim for the co-simulated sequencer |
+| Magic | the core layout, its DRC and its extraction |
+| netgen | LVS of the core |
+| KLayout | the kit's DRC deck, and the picture of the layout (Python module) |
 | Yosys with read_slang | synthesis of the sequencer to sky130_fd_sc_hd and its transistor netlist |
 | Icarus Verilog and Verilator | the sequencer testbench and the d_cosim model |
 | signoff | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | Tcl 8.6 and GNU make | scripts and targets |
 
-Magic, netgen, OpenVAF and OpenROAD will be needed by the layout, model and flow targets, which are not built yet.
+OpenVAF and OpenROAD will be needed by the model and flow targets, which are not built yet.
 
 ## Ports
 
@@ -92,15 +113,24 @@ Hold RST_N low until VDD and VHV have both been in range for at least 20 us. The
 
 ## Operation
 
-A rising SEL starts a set pulse of 9 clock cycles, and a falling SEL starts a reset pulse of 2 cycles. At least one idle cycle separates opposite pulses. In static mode HON holds the drive node while the switch is on and HOFF holds the off state, and both drop the cycle before an opposite pulse. Every current pushed into the floating island during a pulse is pulled out on the same pulse, so the element sees almost no charge.
+A rising SEL starts a set pulse of 9 clock cycles, and a falling SEL starts a reset pulse of 2 cycles. At least one idle cycle separates opposite pulses. Every current pushed into the floating island during a pulse is pulled out on the same pulse, so the element sees almost no charge.
+
+Each state is held differently in each mode.
+
+| state | static mode (MODE = 1) | dynamic mode (MODE = 0) |
+|---|---|---|
+| on | HON pushes about 1.9 uA into the drive node, which returns through the clamp and the on channel to the bus. G keeps the charge of the set pulse behind the peak-hold diode, and MN2 holds GB at CS. | No current flows. G keeps its charge against leakage (droop at most 3.7 % over 200 us at 70 C at the corners and crossings), and MN2 holds GB at CS. |
+| off | HOFF pushes about 0.43 uA into GB and pulls the same from G, so MN1 holds G at CS. | No current flows. GB decays, MN1 drifts to its threshold, and the off state rests on G holding no charge. In the review of the first cut (schematic) GB fell below 1 V within about 100 us at 70 C, and a blocked burst lifted G only 0.19 V above CS. |
+
+HON and HOFF drop the cycle before an opposite pulse.
 
 ## Porting
 
 | change | published design | bhira-mux | why |
 |---|---|---|---|
-| voltage | +/-20 V supplies, 38 Vpp | VHV 9 to 10 V, 4 Vpp around 2.5 V, about 4.5 V of gate drive | signal plus gate drive must stay under VHV with 5 V gates |
+| voltage | +/-20 V supplies, 38 Vpp | VHV 9 to 10 V, 4 Vpp around 2.5 V, about 4 V of gate drive | signal plus gate drive must stay under VHV with 5 V gates |
 | body isolation | high-voltage DMOS devices | nfet_g5v0d10v5 in an isolated p-well over deep n-well, body on CS | back-to-back bodies block either polarity |
 | resistor | high-resistance poly | res_high_po | the kit's high-value poly with corner and mismatch models |
-| pitch | 327 um x 382 um cell | core planned under 120 um x 120 um | 10 V devices reach 150 ohm with 24 um per device |
+| pitch | 327 um x 382 um cell | drawn core of @@AREA@@ | 10 V devices reach 170 ohm with 24 um per device |
 
-Design failures met so far are in `doc/failures.rst`, and the design review of the plan is in `doc/design_review.rst`.
+Design failures met so far are in `doc/failures.rst`, and the design reviews of the plan and of the first cut are in `doc/design_review.rst`.
