@@ -11,29 +11,30 @@ VDDIO VDDIO 0 {vdd}
 
 * clock bursts around reset, mode changes, select and deselect
 * The sequencer holds its state while the clock stops, so the bursts on the bus run unclocked.
-VCLK0 CLKIN CK1 PULSE(0 {vdd} 0.2u 1n 1n 9n 20n 15)
-VCLK1 CK1 CK2 PULSE(0 {vdd} 1.2u 1n 1n 9n 20n 5)
-VCLK2 CK2 CK3 PULSE(0 {vdd} 2.0u 1n 1n 9n 20n 16)
-VCLK3 CK3 CK4 PULSE(0 {vdd} 3.0u 1n 1n 9n 20n 14)
-VCLK4 CK4 CK5 PULSE(0 {vdd} 3.3u 1n 1n 9n 20n 16)
-VCLK5 CK5 0 PULSE(0 {vdd} 4.3u 1n 1n 9n 20n 8)
+* Each burst ends one cycle after the last edge that its event needs.
+VCLK0 CLKIN CK1 PULSE(0 {vdd} 300n 1n 1n 9n 20n 7)
+VCLK1 CK1 CK2 PULSE(0 {vdd} 1200n 1n 1n 9n 20n 5)
+VCLK2 CK2 CK3 PULSE(0 {vdd} 2040n 1n 1n 9n 20n 14)
+VCLK3 CK3 CK4 PULSE(0 {vdd} 3040n 1n 1n 9n 20n 10)
+VCLK4 CK4 CK5 PULSE(0 {vdd} 3340n 1n 1n 9n 20n 14)
+VCLK5 CK5 0 PULSE(0 {vdd} 4340n 1n 1n 9n 20n 7)
 
 * time-step guard at each clock edge
 * The transistor-level flip-flops miscount when a step passes over their internal transitions, at
 * fast even with 2 ns steps. Breakpoints every 0.25 ns over the 2 ns after each clock edge cover
-* them, at about a third of the cost of covering the whole burst.
-VGUARD0 GUARD GD1 PULSE(0 1 0.2u 0.25n 0.25n 0.25n 10n 30)
-VGUARD1 GD1 GD2 PULSE(0 1 201n 0.25n 0.25n 0.25n 10n 30)
-VGUARD2 GD2 GD3 PULSE(0 1 1.2u 0.25n 0.25n 0.25n 10n 10)
+* them, at a fraction of the cost of covering the whole burst.
+VGUARD0 GUARD GD1 PULSE(0 1 300n 0.25n 0.25n 0.25n 10n 14)
+VGUARD1 GD1 GD2 PULSE(0 1 301n 0.25n 0.25n 0.25n 10n 14)
+VGUARD2 GD2 GD3 PULSE(0 1 1200n 0.25n 0.25n 0.25n 10n 10)
 VGUARD3 GD3 GD4 PULSE(0 1 1201n 0.25n 0.25n 0.25n 10n 10)
-VGUARD4 GD4 GD5 PULSE(0 1 2u 0.25n 0.25n 0.25n 10n 32)
-VGUARD5 GD5 GD6 PULSE(0 1 2001n 0.25n 0.25n 0.25n 10n 32)
-VGUARD6 GD6 GD7 PULSE(0 1 3u 0.25n 0.25n 0.25n 10n 28)
-VGUARD7 GD7 GD8 PULSE(0 1 3001n 0.25n 0.25n 0.25n 10n 28)
-VGUARD8 GD8 GD9 PULSE(0 1 3.3u 0.25n 0.25n 0.25n 10n 32)
-VGUARD9 GD9 GD10 PULSE(0 1 3301n 0.25n 0.25n 0.25n 10n 32)
-VGUARD10 GD10 GD11 PULSE(0 1 4.3u 0.25n 0.25n 0.25n 10n 16)
-VGUARD11 GD11 0 PULSE(0 1 4301n 0.25n 0.25n 0.25n 10n 16)
+VGUARD4 GD4 GD5 PULSE(0 1 2040n 0.25n 0.25n 0.25n 10n 28)
+VGUARD5 GD5 GD6 PULSE(0 1 2041n 0.25n 0.25n 0.25n 10n 28)
+VGUARD6 GD6 GD7 PULSE(0 1 3040n 0.25n 0.25n 0.25n 10n 20)
+VGUARD7 GD7 GD8 PULSE(0 1 3041n 0.25n 0.25n 0.25n 10n 20)
+VGUARD8 GD8 GD9 PULSE(0 1 3340n 0.25n 0.25n 0.25n 10n 28)
+VGUARD9 GD9 GD10 PULSE(0 1 3341n 0.25n 0.25n 0.25n 10n 28)
+VGUARD10 GD10 GD11 PULSE(0 1 4340n 0.25n 0.25n 0.25n 10n 14)
+VGUARD11 GD11 0 PULSE(0 1 4341n 0.25n 0.25n 0.25n 10n 14)
 RGUARD GUARD 0 1k
 
 * pins from kit buffers
@@ -63,8 +64,8 @@ XDUT XDCR BUS CLK RST_N SEL MODE VHV VDD 0 bhira_mux
 set num_threads=1
 save v(XDCR) v(BUS) v(xdut.set) v(xdut.rst)
 
-* Keep the step under 2 ns between the guarded edges. The pulse checks below report a miscount.
-tran 2n 4.5u
+* The guarded edges set the step in the clock bursts. The pulse checks below report a miscount.
+tran 10n 4.5u
 rusage
 
 * bursts, and whether each must pass

@@ -15,13 +15,13 @@ VDD VDD 0 PWL(0 0 {tdd} 0 {tdd + tr} {vdd})
 VDDIO VDDIO 0 PWL(0 0 {tdd} 0 {tdd + tr} {vdd})
 
 * clock burst around the release
-VCLKIN CLKIN 0 PULSE(0 {vdd} {trel - 0.1u} 1n 1n 9n 20n 12)
+VCLKIN CLKIN 0 PULSE(0 {vdd} {trel - 20n} 1n 1n 9n 20n 7)
 
 * time-step guard at each clock edge
 * Breakpoints every 0.25 ns over the 2 ns after each edge keep the transistor-level flip-flops
 * from miscounting under the long steps of the ramps.
-VGUARD0 GUARD GD1 PULSE(0 1 {trel - 0.1u} 0.25n 0.25n 0.25n 10n 24)
-VGUARD1 GD1 0 PULSE(0 1 {trel - 0.1u + 1n} 0.25n 0.25n 0.25n 10n 24)
+VGUARD0 GUARD GD1 PULSE(0 1 {trel - 20n} 0.25n 0.25n 0.25n 10n 14)
+VGUARD1 GD1 0 PULSE(0 1 {trel - 19n} 0.25n 0.25n 0.25n 10n 14)
 RGUARD GUARD 0 1k
 
 * pins from kit buffers, deselected in dynamic mode

@@ -121,7 +121,7 @@ The first cut, a schematic that met every row at tt, slow and fast, was reviewed
    * - R12
      - The README gave 43.9 s and 24.4 s of CPU for the two scans while the CI run printed 505 to 541 s and 81 s, and ``make sim`` defaulted to the 9-minute scan.
      - wrong figure
-     - The short scan places its 0.25 ns breakpoints only over the 2 ns after each clock edge instead of across each whole burst, and checks the length of every set and reset pulse, so a miscount fails the row. The start-up bench guards its clock edges in the same way, takes long steps over the supply ramps and checks the reset pulse after each release. Both benches use the KLU solver. ``make sim`` runs the glitch bench by default. Every CPU figure in the README is taken from the run it names.
+     - The short scan places its 0.25 ns breakpoints only over the 2 ns after each clock edge instead of across each whole burst, lets the step grow to 10 ns elsewhere, and checks the length of every set and reset pulse, so a miscount fails the row. The start-up bench guards its clock edges in the same way, takes long steps over the supply ramps and checks the reset pulse after each release. Both benches use the KLU solver. ``make sim`` runs the glitch bench by default. Every CPU figure in the README is taken from the run it names.
      - ``scan.cpu_s`` printed in every CI run. The start-up bench checks the reset pulse after every release.
    * - R13
      - In dynamic off GB decays to 0.74 to 0.88 V within about 100 us at 70 C, so the off state rests on G holding no charge.

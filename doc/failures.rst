@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives the failing case, its cause and the fix. Figures come from schematic runs of ``signoff sim`` at the corner named.
+Each entry gives the failing case, its cause and the fix. Figures come from runs of ``signoff sim`` at the corner named, on the schematic unless an entry names the extracted core or another run.
 
 Bias mirror on VHV lost a third of its current
 ----------------------------------------------
@@ -98,7 +98,7 @@ With clamp devices 0.75 um wide, GB reached 5.33 V above CS at the end of each r
 
 Cause: when SET or RST falls, the gate of the switched cascode pulls charge out of the cascode chain, and the pfet mirror answers with a short burst of current into the clamped node. The narrow clamp stack lets that charge lift the node by 0.3 to 0.5 V.
 
-Fix: the clamp devices are 2 um wide. D and GB then stay under 4.7 V at every corner, and the held gate-source voltage is 3.7 to 4.0 V.
+Fix: the clamp devices are 2 um wide. D and GB then stay under 4.7 V at every corner and crossing, and the held gate-source voltage is 3.7 to 4.0 V (extracted core, ``signoff run`` and ``make crossings``).
 
 Two-device latch clamp
 ----------------------
@@ -121,20 +121,20 @@ Fix: the hold-off legs carry about 0.43 uA through a source resistor of four nar
 Short scan passed a missing pulse
 ---------------------------------
 
-With the step limit of the short scan raised to 10 ns, the transistor-level flip-flops miscounted. The first set pulse lasted 140 ns and the second never came, yet the bench printed errors = 0.
+With the step limit of the short scan raised to 10 ns (a copy of the tt deck run by hand, schematic core), the transistor-level flip-flops miscounted. The first set pulse lasted 140 ns and the second never came, yet the bench printed errors = 0.
 
 Cause: the measure of the second pulse failed, the expression that used it was skipped, and the error count was left as it was.
 
-Fix: every pulse measure starts from an impossible value and a missing or wrong pulse counts as an error. The scan keeps a 2 ns step limit.
+Fix: every pulse measure starts from an impossible value and a missing or wrong pulse counts as an error. The scan now guards each clock edge with breakpoints (next entry).
 
 Breakpoint guards slowed the scans
 ----------------------------------
 
-The short scan took 654 s of CPU at tt and the start-up bench 719 s.
+The short scan took 654 s of CPU at tt (``signoff sim``, schematic core) and the start-up bench 719 s (``signoff sim``, extracted core).
 
-Cause: breakpoints every 0.25 ns across each whole clock burst made ngspice take far more time points than the flip-flops need, because it also shortens the step after every breakpoint. Without any guard the scan took 166 s at tt, but at fast the flip-flops then miscounted: the second select and both deselect pulses never came.
+Cause: breakpoints every 0.25 ns across each whole clock burst made ngspice take far more time points than the flip-flops need, because it also shortens the step after every breakpoint. Without any guard the scan took 166 s at tt (a copy of the deck run by hand, schematic core), but at fast the flip-flops then miscounted in the CI run (extracted core): the second select and both deselect pulses never came.
 
-Fix: the short scan places breakpoints every 0.25 ns only over the 2 ns after each clock edge, keeps its 2 ns step limit, and checks every set and reset pulse. It takes 168 to 175 s at tt, slow and fast, against 509 s at fast with the full guard. The start-up bench guards the edges of its one clock burst in the same way, takes long steps over the supply ramps and checks the reset pulse after each release. It takes 134 s at fast. Both use the KLU solver.
+Fix: the short scan places breakpoints every 0.25 ns only over the 2 ns after each clock edge, lets the step grow to 10 ns elsewhere, ends each clock burst one cycle after its event, and checks every set and reset pulse. @@SCANCPU@@, against 509 s at fast with the full guard (the CI deck run by hand). The start-up bench guards the edges of its one clock burst in the same way, takes long steps over the supply ramps and checks the reset pulse after each release. @@SUWALL@@. Both use the KLU solver.
 
 Layout rules met while drawing the core
 ---------------------------------------
