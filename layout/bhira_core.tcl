@@ -1,12 +1,22 @@
 # bhira-mux core layout
 
-#---------------------------------------------------------------- island
+# Set the box to a rectangle given in um, in either corner order
+proc um_box {x1 y1 x2 y2} {
+    set values {}
+    foreach value [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+            [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {
+        lappend values [format %.3fum $value]
+    }
+    magic::box values {*}$values
+}
 
 # Paint one rectangle given in um
-proc island_rect {layer x0 y0 x1 y1} {
-    box values {*}[lmap v [list $x0 $y0 $x1 $y1] {format %.3fum $v}]
+proc um_rect {layer x1 y1 x2 y2} {
+    um_box $x1 $y1 $x2 $y2
     paint $layer
 }
+
+#---------------------------------------------------------------- island
 
 # Draw one device and centre it on (x, y)
 proc island_device {name device x y args} {
@@ -33,7 +43,7 @@ proc island_tap_ring {diffusion contact x0 y0 x1 y1} {
             $x0 [expr {$y1 - $width}] $x1 $y1 \
             $x0 $y0 [expr {$x0 + $width}] $y1 \
             [expr {$x1 - $width}] $y0 $x1 $y1] {
-        island_rect $diffusion $a $b $c $d
+        um_rect $diffusion $a $b $c $d
     }
 
     # Run li along the centre line
@@ -44,7 +54,7 @@ proc island_tap_ring {diffusion contact x0 y0 x1 y1} {
             [expr {$x0 + $inner}] [expr {$y1 - $outer}] [expr {$x1 - $inner}] [expr {$y1 - $inner}] \
             [expr {$x0 + $inner}] [expr {$y0 + $inner}] [expr {$x0 + $outer}] [expr {$y1 - $inner}] \
             [expr {$x1 - $outer}] [expr {$y0 + $inner}] [expr {$x1 - $inner}] [expr {$y1 - $inner}]] {
-        island_rect li $a $b $c $d
+        um_rect li $a $b $c $d
     }
 
     # Contact each side, clear of the corners
@@ -54,29 +64,29 @@ proc island_tap_ring {diffusion contact x0 y0 x1 y1} {
             [expr {$x0 + $clear}] [expr {$y1 - $outer}] [expr {$x1 - $clear}] [expr {$y1 - $inner}] \
             [expr {$x0 + $inner}] [expr {$y0 + $clear}] [expr {$x0 + $outer}] [expr {$y1 - $clear}] \
             [expr {$x1 - $outer}] [expr {$y0 + $clear}] [expr {$x1 - $inner}] [expr {$y1 - $clear}]] {
-        island_rect $contact $a $b $c $d
+        um_rect $contact $a $b $c $d
     }
 }
 
 # Stack mcon and via1 on an li line centred on (x, y)
 proc island_li_to_m2 {x y} {
-    island_rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    island_rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    island_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    um_rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    um_rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    um_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 # Place a via1 centred on (x, y) with a met1 landing of the given size
 proc island_via1 {x y width height} {
-    island_rect m1 [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+    um_rect m1 [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
         [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
-    island_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    um_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 # Draw a labelled met3 port pad centred on (x, y), with via2 to met2
 proc island_pad {net x y} {
-    island_rect m2 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-    island_rect via2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    island_rect m3 [expr {$x - 0.7}] [expr {$y - 0.7}] [expr {$x + 0.7}] [expr {$y + 0.7}]
+    um_rect m2 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    um_rect via2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    um_rect m3 [expr {$x - 0.7}] [expr {$y - 0.7}] [expr {$x + 0.7}] [expr {$y + 0.7}]
     label $net c metal3
     port make
 }
@@ -140,7 +150,7 @@ proc draw_island {} {
     # Draw the p-tap ring, deep n-well and n-well ring around the device extent
     island_tap_ring mvpsd mvpsc [expr {$extent_left - 0.81}] [expr {$extent_bottom - 0.81}] \
         [expr {$extent_right + 0.81}] [expr {$extent_top + 0.81}]
-    island_rect dnwell [expr {$extent_left - 2.3}] [expr {$extent_bottom - 2.3}] \
+    um_rect dnwell [expr {$extent_left - 2.3}] [expr {$extent_bottom - 2.3}] \
         [expr {$extent_right + 2.3}] [expr {$extent_top + 2.3}]
     set west [expr {$extent_left - 2.7}]
     set south [expr {$extent_bottom - 2.7}]
@@ -151,7 +161,7 @@ proc draw_island {} {
             $west [expr {$extent_top + 1.24}] $east $north \
             $west $south [expr {$extent_left - 1.24}] $north \
             [expr {$extent_right + 1.24}] $south $east $north] {
-        island_rect nwell $a $b $c $d
+        um_rect nwell $a $b $c $d
     }
     island_tap_ring mvnsd mvnsc [expr {$extent_left - 1.98}] [expr {$extent_bottom - 1.98}] \
         [expr {$extent_right + 1.98}] [expr {$extent_top + 1.98}]
@@ -162,34 +172,34 @@ proc draw_island {} {
     # Strap the row gates at both ends and close the straps through the lower
     # gate contact of mn2
     foreach x [list [expr {$row_x - 3.36}] [expr {$row_x + 3.19}]] {
-        island_rect li $x [expr {$row_y - 3.015}] [expr {$x + 0.17}] [expr {$mn2_y - 0.40}]
+        um_rect li $x [expr {$row_y - 3.015}] [expr {$x + 0.17}] [expr {$mn2_y - 0.40}]
     }
 
     # Strap the XDCR drains on the east side
     foreach k {1 5} {
         set y [lindex $strips $k]
-        island_rect m1 [expr {$row_x + 2.9}] [expr {$y - 0.115}] [expr {$row_x + 3.65}] [expr {$y + 0.115}]
+        um_rect m1 [expr {$row_x + 2.9}] [expr {$y - 0.115}] [expr {$row_x + 3.65}] [expr {$y + 0.115}]
     }
-    island_rect m1 [expr {$row_x + 3.55}] [expr {$row_y - 0.905}] [expr {$row_x + 4.15}] [expr {$row_y + 2.485}]
+    um_rect m1 [expr {$row_x + 3.55}] [expr {$row_y - 0.905}] [expr {$row_x + 4.15}] [expr {$row_y + 2.485}]
 
     # Strap the BUS drains on the west side
     foreach k {3 7} {
         set y [lindex $strips $k]
-        island_rect m1 [expr {$row_x - 3.65}] [expr {$y - 0.115}] [expr {$row_x - 2.9}] [expr {$y + 0.115}]
+        um_rect m1 [expr {$row_x - 3.65}] [expr {$y - 0.115}] [expr {$row_x - 2.9}] [expr {$y + 0.115}]
     }
-    island_rect m1 [expr {$row_x - 4.15}] [expr {$row_y - 2.485}] [expr {$row_x - 3.55}] [expr {$row_y + 0.905}]
+    um_rect m1 [expr {$row_x - 4.15}] [expr {$row_y - 2.485}] [expr {$row_x - 3.55}] [expr {$row_y + 0.905}]
 
     # Route XDCR east and BUS west to their pads
-    island_rect via1 [expr {$row_x + 3.65}] [expr {$row_y + 0.49}] [expr {$row_x + 4.05}] [expr {$row_y + 1.09}]
-    island_rect m2 [expr {$row_x + 3.55}] [expr {$row_y + 0.29}] [expr {$block_width - 0.1}] [expr {$row_y + 1.29}]
-    island_rect via1 [expr {$row_x - 4.05}] [expr {$row_y - 1.09}] [expr {$row_x - 3.65}] [expr {$row_y - 0.49}]
-    island_rect m2 0.1 [expr {$row_y - 1.29}] [expr {$row_x - 3.55}] [expr {$row_y - 0.29}]
+    um_rect via1 [expr {$row_x + 3.65}] [expr {$row_y + 0.49}] [expr {$row_x + 4.05}] [expr {$row_y + 1.09}]
+    um_rect m2 [expr {$row_x + 3.55}] [expr {$row_y + 0.29}] [expr {$block_width - 0.1}] [expr {$row_y + 1.29}]
+    um_rect via1 [expr {$row_x - 4.05}] [expr {$row_y - 1.09}] [expr {$row_x - 3.65}] [expr {$row_y - 0.49}]
+    um_rect m2 0.1 [expr {$row_y - 1.29}] [expr {$row_x - 3.55}] [expr {$row_y - 0.29}]
 
     # Run the common source strap over the row centre up to its pad
     foreach k {0 2 4 6 8} {
         island_via1 $row_x [lindex $strips $k] 0.5 0.29
     }
-    island_rect m2 [expr {$row_x - 0.2}] [expr {[lindex $strips 8] - 0.2}] \
+    um_rect m2 [expr {$row_x - 0.2}] [expr {[lindex $strips 8] - 0.2}] \
         [expr {$row_x + 0.2}] $pad_y
 
     # Tie each clamp gate to its upper strip, with the top strips at the outer ends
@@ -197,69 +207,69 @@ proc draw_island {} {
             xcld -2.62 -2.09 xcld -0.73 -0.20 xcld 1.16 1.69 \
             xclgb -1.69 -1.16 xclgb 0.20 0.73 xclgb 2.09 2.62] {
         set x [expr {$clamp eq "xcld" ? $row_x - 2.93 : $row_x + 2.93}]
-        island_rect li [expr {$x + $from}] [expr {$clamp_y + 0.94}] \
+        um_rect li [expr {$x + $from}] [expr {$clamp_y + 0.94}] \
             [expr {$x + $to}] [expr {$clamp_y + 1.36}]
     }
 
     # Chain the clamp fingers in series
     foreach x [list [expr {$row_x - 2.93}] [expr {$row_x + 2.93}]] {
         foreach from {-1.33 0.56} {
-            island_rect li [expr {$x + $from}] [expr {$clamp_y - 0.3}] \
+            um_rect li [expr {$x + $from}] [expr {$clamp_y - 0.3}] \
                 [expr {$x + $from + 0.77}] [expr {$clamp_y + 0.3}]
         }
     }
 
     # Join the clamp bottoms to the common source strap
-    island_rect m1 [expr {$row_x - 0.51}] [expr {$clamp_y - 0.3}] [expr {$row_x + 0.51}] [expr {$clamp_y + 0.3}]
+    um_rect m1 [expr {$row_x - 0.51}] [expr {$clamp_y - 0.3}] [expr {$row_x + 0.51}] [expr {$clamp_y + 0.3}]
     island_via1 $row_x $clamp_y 0.5 0.5
 
     # Tie the mn2 and mn1 sources to the p-tap ring
-    island_rect li [expr {$row_x - 6.30}] [expr {$mn2_y - 0.1}] [expr {$row_x - 5.06}] [expr {$mn2_y + 0.1}]
-    island_rect li [expr {$mn1_x + 2.06}] [expr {$mn1_y - 0.1}] [expr {$row_x + 6.30}] [expr {$mn1_y + 0.1}]
+    um_rect li [expr {$row_x - 6.30}] [expr {$mn2_y - 0.1}] [expr {$row_x - 5.06}] [expr {$mn2_y + 0.1}]
+    um_rect li [expr {$mn1_x + 2.06}] [expr {$mn1_y - 0.1}] [expr {$row_x + 6.30}] [expr {$mn1_y + 0.1}]
 
     # Join the p-tap ring to the common source strap
     island_li_to_m2 $row_x [expr {$extent_top + 0.605}]
 
     # Join the mn1 drain to G through the upper gate contact of mn2
-    island_rect li [expr {$mn1_x - 2.57}] [expr {$mn1_y - 0.085}] [expr {$mn1_x - 2.06}] [expr {$mn1_y + 0.085}]
-    island_rect li [expr {$mn1_x - 2.57}] [expr {$mn2_y + 0.40}] [expr {$mn1_x - 2.40}] [expr {$mn1_y + 0.085}]
+    um_rect li [expr {$mn1_x - 2.57}] [expr {$mn1_y - 0.085}] [expr {$mn1_x - 2.06}] [expr {$mn1_y + 0.085}]
+    um_rect li [expr {$mn1_x - 2.57}] [expr {$mn2_y + 0.40}] [expr {$mn1_x - 2.40}] [expr {$mn1_y + 0.085}]
 
     # Join GB at the mn1 gate, the mn2 drain and the latch clamp top
-    island_rect viali [expr {$mn1_x + 1.6}] [expr {$mn1_y + 0.40}] [expr {$mn1_x + 1.77}] [expr {$mn1_y + 0.57}]
-    island_rect m1 [expr {$mn1_x + 1.54}] [expr {$mn1_y + 0.37}] [expr {$row_x + 5.68}] [expr {$mn1_y + 0.60}]
-    island_rect m1 [expr {$row_x + 5.03}] [expr {$mn2_y - 0.21}] [expr {$row_x + 5.68}] [expr {$clamp_y + 0.3}]
-    island_rect via1 [expr {$row_x + 5.335}] [expr {$clamp_y - 0.13}] [expr {$row_x + 5.595}] [expr {$clamp_y + 0.13}]
+    um_rect viali [expr {$mn1_x + 1.6}] [expr {$mn1_y + 0.40}] [expr {$mn1_x + 1.77}] [expr {$mn1_y + 0.57}]
+    um_rect m1 [expr {$mn1_x + 1.54}] [expr {$mn1_y + 0.37}] [expr {$row_x + 5.68}] [expr {$mn1_y + 0.60}]
+    um_rect m1 [expr {$row_x + 5.03}] [expr {$mn2_y - 0.21}] [expr {$row_x + 5.68}] [expr {$clamp_y + 0.3}]
+    um_rect via1 [expr {$row_x + 5.335}] [expr {$clamp_y - 0.13}] [expr {$row_x + 5.595}] [expr {$clamp_y + 0.13}]
 
     # Take D from the drive clamp top and G from the mn1 drain
     island_via1 [expr {$row_x - 5.465}] $clamp_y 0.37 0.4
     island_via1 [expr {$mn1_x - 2.145}] $mn1_y 0.3 0.42
 
     # Tie the diode gate, drain and well tap to G
-    island_rect m1 [expr {$diode_x + 0.17}] [expr {$diode_y + 0.40}] [expr {$diode_x + 0.51}] [expr {$diode_y + 0.935}]
-    island_rect m1 [expr {$diode_x + 0.28}] [expr {$diode_y - 0.15}] [expr {$mn1_x - 1.995}] [expr {$diode_y + 0.15}]
-    island_rect viali [expr {$diode_x + 0.98}] [expr {$diode_y - 0.085}] [expr {$diode_x + 1.15}] [expr {$diode_y + 0.085}]
+    um_rect m1 [expr {$diode_x + 0.17}] [expr {$diode_y + 0.40}] [expr {$diode_x + 0.51}] [expr {$diode_y + 0.935}]
+    um_rect m1 [expr {$diode_x + 0.28}] [expr {$diode_y - 0.15}] [expr {$mn1_x - 1.995}] [expr {$diode_y + 0.15}]
+    um_rect viali [expr {$diode_x + 0.98}] [expr {$diode_y - 0.085}] [expr {$diode_x + 1.15}] [expr {$diode_y + 0.085}]
     island_via1 [expr {$mn1_x - 2.145}] $diode_y 0.32 0.32
 
     # Tie the diode source to D
-    island_rect m1 [expr {$row_x - 5.615}] [expr {$diode_y - 0.15}] [expr {$diode_x - 0.28}] [expr {$diode_y + 0.15}]
+    um_rect m1 [expr {$row_x - 5.615}] [expr {$diode_y - 0.15}] [expr {$diode_x - 0.28}] [expr {$diode_y + 0.15}]
     island_via1 [expr {$row_x - 5.465}] $diode_y 0.32 0.32
 
     # Run D, G and GB north on met2
-    island_rect m2 [expr {$row_x - 5.615}] [expr {$clamp_y - 0.2}] [expr {$row_x - 5.315}] $pad_y
-    island_rect m2 [expr {$mn1_x - 2.295}] [expr {$mn1_y - 0.21}] [expr {$mn1_x - 1.995}] [expr {$pad_y + 0.3}]
-    island_rect m2 [expr {$row_x - 2.9}] [expr {$pad_y - 0.3}] [expr {$mn1_x - 1.995}] [expr {$pad_y + 0.3}]
-    island_rect m2 [expr {$row_x + 5.315}] [expr {$clamp_y - 0.2}] [expr {$row_x + 5.615}] [expr {$pad_y + 0.3}]
-    island_rect m2 [expr {$row_x + 2.9}] [expr {$pad_y - 0.3}] [expr {$row_x + 5.615}] [expr {$pad_y + 0.3}]
+    um_rect m2 [expr {$row_x - 5.615}] [expr {$clamp_y - 0.2}] [expr {$row_x - 5.315}] $pad_y
+    um_rect m2 [expr {$mn1_x - 2.295}] [expr {$mn1_y - 0.21}] [expr {$mn1_x - 1.995}] [expr {$pad_y + 0.3}]
+    um_rect m2 [expr {$row_x - 2.9}] [expr {$pad_y - 0.3}] [expr {$mn1_x - 1.995}] [expr {$pad_y + 0.3}]
+    um_rect m2 [expr {$row_x + 5.315}] [expr {$clamp_y - 0.2}] [expr {$row_x + 5.615}] [expr {$pad_y + 0.3}]
+    um_rect m2 [expr {$row_x + 2.9}] [expr {$pad_y - 0.3}] [expr {$row_x + 5.615}] [expr {$pad_y + 0.3}]
 
     # Take VHV from the n-tap ring
     set vhv_x [expr {$row_x + 6.4}]
     island_li_to_m2 $vhv_x [expr {$extent_top + 1.775}]
-    island_rect m2 [expr {$vhv_x - 0.15}] [expr {$extent_top + 1.575}] [expr {$vhv_x + 0.15}] $pad_y
+    um_rect m2 [expr {$vhv_x - 0.15}] [expr {$extent_top + 1.575}] [expr {$vhv_x + 0.15}] $pad_y
 
     # Take VSS from the substrate ring
-    island_rect viali [expr {$row_x - 0.3}] 0.12 [expr {$row_x + 0.3}] 0.29
-    island_rect m1 [expr {$row_x - 0.36}] 0.09 [expr {$row_x + 0.36}] 1.2
-    island_rect via1 [expr {$row_x - 0.2}] 0.6 [expr {$row_x + 0.2}] 1.0
+    um_rect viali [expr {$row_x - 0.3}] 0.12 [expr {$row_x + 0.3}] 0.29
+    um_rect m1 [expr {$row_x - 0.36}] 0.09 [expr {$row_x + 0.36}] 1.2
+    um_rect via1 [expr {$row_x - 0.2}] 0.6 [expr {$row_x + 0.2}] 1.0
 
     # Place the port pads
     island_pad BUS 0.8 [expr {$row_y - 0.79}]
@@ -279,61 +289,45 @@ proc draw_island {} {
 
 namespace eval legs {}
 
-# Set the box in microns
-proc legs::box {x1 y1 x2 y2} {
-    set values {}
-    foreach value [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-            [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {
-        lappend values [format %.3fum $value]
-    }
-    magic::box values {*}$values
-}
-
-# Paint one rectangle
-proc legs::rect {layer x1 y1 x2 y2} {
-    legs::box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
 # Paint a vertical met1 strip of width 0.23 from y1 to y2
 proc legs::strip {x y1 y2} {
-    legs::rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+    um_rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
 }
 
 # Paint a via1 with its landing pads; the met2 pad runs along x, or along y for "v"
 proc legs::via1 {x y {direction h}} {
-    legs::rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    um_rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     if {$direction eq "v"} {
-        legs::rect m2 [expr {$x - 0.15}] [expr {$y - 0.16}] [expr {$x + 0.15}] [expr {$y + 0.16}]
+        um_rect m2 [expr {$x - 0.15}] [expr {$y - 0.16}] [expr {$x + 0.15}] [expr {$y + 0.16}]
     } else {
-        legs::rect m2 [expr {$x - 0.16}] [expr {$y - 0.15}] [expr {$x + 0.16}] [expr {$y + 0.15}]
+        um_rect m2 [expr {$x - 0.16}] [expr {$y - 0.15}] [expr {$x + 0.16}] [expr {$y + 0.15}]
     }
-    legs::rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    um_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 # Paint a substrate tap strip in li, with met1 over it unless told otherwise
 proc legs::tap {x1 y1 x2 y2 {metal 1}} {
-    legs::rect psd $x1 $y1 $x2 $y2
-    legs::rect li $x1 $y1 $x2 $y2
-    legs::rect psc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    um_rect psd $x1 $y1 $x2 $y2
+    um_rect li $x1 $y1 $x2 $y2
+    um_rect psc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
     if {$metal} {
-        legs::rect m1 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-        legs::rect mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+        um_rect m1 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+        um_rect mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
     }
 }
 
 # Paint a horizontal met2 wire of width 0.3
 proc legs::track {y x1 x2} {
-    legs::rect m2 [expr {min($x1, $x2) - 0.16}] [expr {$y - 0.15}] \
+    um_rect m2 [expr {min($x1, $x2) - 0.16}] [expr {$y - 0.15}] \
         [expr {max($x1, $x2) + 0.16}] [expr {$y + 0.15}]
 }
 
 # Draw a labelled 1.2 um met3 port pad over a via2 centred on x y
 proc legs::pad {net x y} {
-    legs::rect m2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
-    legs::rect m3 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-    legs::rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    legs::box [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    um_rect m2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    um_rect m3 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    um_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    um_box [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
     label $net c metal3
     port make
 }
@@ -427,7 +421,7 @@ proc draw_legs {} {
     foreach slot $slots {
         lassign $slot net bar gate drain
         if {$net ni {FLA FPA}} {
-            legs::rect m1 [expr {$bar - 0.295}] $rail_bottom \
+            um_rect m1 [expr {$bar - 0.295}] $rail_bottom \
                 [expr {$bar + 0.295}] [expr {$bar_bottom + 0.5}]
         }
     }
@@ -443,14 +437,14 @@ proc draw_legs {} {
         }
         foreach {a b} [list [lindex $heads 0] [lindex $heads 1] \
                 [lindex $heads 2] [lindex $heads 3]] {
-            legs::rect m1 [expr {$a - 0.125}] [expr {$bar_bottom + 0.03}] \
+            um_rect m1 [expr {$a - 0.125}] [expr {$bar_bottom + 0.03}] \
                 [expr {$b + 0.125}] [expr {$bar_bottom + 2.135}]
         }
-        legs::rect m1 [expr {[lindex $heads 1] - 0.125}] [expr {$bar_top - 2.135}] \
+        um_rect m1 [expr {[lindex $heads 1] - 0.125}] [expr {$bar_top - 2.135}] \
             [expr {[lindex $heads 2] + 0.125}] [expr {$bar_top - 0.03}]
         set last [lindex $heads 3]
         legs::via1 $last [expr {$bar_top - 1.0}] v
-        legs::rect m2 [expr {$last - 0.15}] [expr {$rail_bottom + 0.3}] \
+        um_rect m2 [expr {$last - 0.15}] [expr {$rail_bottom + 0.3}] \
             [expr {$last + 0.15}] [expr {$bar_top - 1.0}]
         legs::via1 $last [expr {$rail_bottom + 0.3}] v
     }
@@ -471,21 +465,21 @@ proc draw_legs {} {
         legs::strip $bar $nfet_top [expr {$tie_y + 0.115}]
         legs::strip $drain $nfet_top [expr {$tie_y + 0.115}]
         if {$tap < $bar} {
-            legs::rect m1 $tap [expr {$tie_y - 0.115}] [expr {$drain + 0.115}] [expr {$tie_y + 0.115}]
+            um_rect m1 $tap [expr {$tie_y - 0.115}] [expr {$drain + 0.115}] [expr {$tie_y + 0.115}]
         } else {
-            legs::rect m1 [expr {$bar - 0.115}] [expr {$tie_y - 0.115}] $tap [expr {$tie_y + 0.115}]
+            um_rect m1 [expr {$bar - 0.115}] [expr {$tie_y - 0.115}] $tap [expr {$tie_y + 0.115}]
         }
-        legs::rect li $tap $gate_low $gate $gate_high
+        um_rect li $tap $gate_low $gate $gate_high
     }
 
     # Join the bias gates in li and bring them to met2 at the first leg
     set first [lindex $slots 1 2]
     set last [lindex $slots end-1 2]
-    legs::rect li [expr {$first - 0.5}] $gate_low [expr {$last + 0.5}] $gate_high
+    um_rect li [expr {$first - 0.5}] $gate_low [expr {$last + 0.5}] $gate_high
     set bias_y [expr {($gate_low + $gate_high) / 2.0}]
-    legs::rect m1 [expr {$first - 0.145}] [expr {$bias_y - 0.145}] \
+    um_rect m1 [expr {$first - 0.145}] [expr {$bias_y - 0.145}] \
         [expr {$first + 0.145}] [expr {$bias_y + 0.56}]
-    legs::rect mcon [expr {$first - 0.085}] [expr {$bias_y - 0.085}] \
+    um_rect mcon [expr {$first - 0.085}] [expr {$bias_y - 0.085}] \
         [expr {$first + 0.085}] [expr {$bias_y + 0.085}]
     legs::via1 $first [expr {$bias_y + 0.4}]
     legs::track [expr {$bias_y + 0.4}] 0.9 $first
@@ -512,7 +506,7 @@ proc draw_legs {} {
             legs::via1 $drain $y
         }
         legs::track $y [lindex $xs 0] [lindex $xs end]
-        legs::rect m2 [expr {$exit - 0.15}] $y [expr {$exit + 0.15}] [dict get $level source]
+        um_rect m2 [expr {$exit - 0.15}] $y [expr {$exit + 0.15}] [dict get $level source]
         dict set feeds $net $exit
     }
 
@@ -561,7 +555,7 @@ proc draw_legs {} {
             set drain $cx
             set stub [expr {$cx - $offset / 2.0}]
             # join the finger gates
-            legs::rect m1 [expr {$cx - 0.2}] [expr {$top + 0.16}] \
+            um_rect m1 [expr {$cx - 0.2}] [expr {$top + 0.16}] \
                 [expr {$cx + 0.2}] [expr {$top + 0.39}]
         } else {
             set offset [expr {$l / 2.0 + 0.145}]
@@ -622,7 +616,7 @@ proc draw_legs {} {
         foreach pin $list {
             lassign $pin xp kind bottom
             if {$kind eq "gate"} {
-                legs::rect m1 [expr {$xp - 0.1}] [expr {$y - 0.1}] \
+                um_rect m1 [expr {$xp - 0.1}] [expr {$y - 0.1}] \
                     [expr {$xp + 0.1}] [expr {$top + 0.39}]
             } else {
                 legs::strip $xp [expr {$y - 0.1}] [expr {$bottom + 0.1}]
@@ -640,21 +634,21 @@ proc draw_legs {} {
     # The riser keeps 0.16 um from the gate contact, which blocks the drain strip itself.
     dict for {net riser} $risers {
         lassign $riser xr bottom
-        legs::rect m1 [expr {$xr - 0.115}] [expr {$bottom + 0.1}] \
+        um_rect m1 [expr {$xr - 0.115}] [expr {$bottom + 0.1}] \
             [expr {$xr + 0.115}] [expr {$pad_y - 0.2}]
         legs::via1 $xr [expr {$pad_y - 0.35}]
-        legs::rect m2 [expr {$xr - 0.185}] [expr {$pad_y - 0.51}] \
+        um_rect m2 [expr {$xr - 0.185}] [expr {$pad_y - 0.51}] \
             [expr {$xr + 0.185}] $pad_y
         legs::pad $net $xr $pad_y
     }
 
     # Bring the cascode bias levels to the north edge
     set vtop_x 29.0
-    legs::rect m2 [expr {$vtop_x - 0.15}] [dict get $track_y VTOP] \
+    um_rect m2 [expr {$vtop_x - 0.15}] [dict get $track_y VTOP] \
         [expr {$vtop_x + 0.15}] $pad_y
     legs::pad VTOP $vtop_x $pad_y
     set vmid_x [dict get $west VMID]
-    legs::rect m2 [expr {$vmid_x - 0.15}] [dict get $track_y VMID] \
+    um_rect m2 [expr {$vmid_x - 0.15}] [dict get $track_y VMID] \
         [expr {$vmid_x + 0.15}] $pad_y
     legs::pad VMID $vmid_x $pad_y
 
@@ -675,51 +669,36 @@ namespace eval mirrors {
     variable devices [dict create]
 }
 
-# Set the box in microns
-proc mirrors::box {x1 y1 x2 y2} {
-    set values {}
-    foreach value [list $x1 $y1 $x2 $y2] {
-        lappend values [format %.3fum $value]
-    }
-    magic::box values {*}$values
-}
-
-# Paint one rectangle
-proc mirrors::rect {layer x1 y1 x2 y2} {
-    mirrors::box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
 # Paint a via with its landing pads, centred on x y
 proc mirrors::via1 {x y} {
-    mirrors::rect m1 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
-    mirrors::rect m2 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
-    mirrors::rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    um_rect m1 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+    um_rect m2 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+    um_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc mirrors::via2 {x y} {
-    mirrors::rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    mirrors::rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    mirrors::rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    um_rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    um_rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    um_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
 proc mirrors::via3 {x y} {
-    mirrors::rect m3 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
-    mirrors::rect m4 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
-    mirrors::rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    um_rect m3 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
+    um_rect m4 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
+    um_rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 # Paint a horizontal or vertical wire of the given width between two points
 proc mirrors::wire {layer width x1 y1 x2 y2} {
     set half [expr {$width / 2.0}]
-    mirrors::rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+    um_rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
         [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
 }
 
 # Draw a 1.4 um met3 port pad centred on x y
 proc mirrors::pad {name x y} {
-    mirrors::rect m3 [expr {$x - 0.7}] [expr {$y - 0.7}] [expr {$x + 0.7}] [expr {$y + 0.7}]
-    mirrors::box $x $y $x $y
+    um_rect m3 [expr {$x - 0.7}] [expr {$y - 0.7}] [expr {$x + 0.7}] [expr {$y + 0.7}]
+    um_box $x $y $x $y
     label $name c m3
     port make
 }
@@ -729,7 +708,7 @@ proc mirrors::pad {name x y} {
 # with guard 1 and both gate contacts, so check them if the kit changes.
 proc mirrors::pfet {name x y w l args} {
     variable devices
-    mirrors::box [expr {$x - $l / 2.0 - 0.815}] [expr {$y - $w / 2.0 - 1.01}] \
+    um_box [expr {$x - $l / 2.0 - 0.815}] [expr {$y - $w / 2.0 - 1.01}] \
         [expr {$x - $l / 2.0 - 0.815}] [expr {$y - $w / 2.0 - 1.01}]
     magic::gencell sky130::sky130_fd_pr__pfet_g5v0d10v5 $name \
         w $w l $l nf 1 guard 1 {*}$args
@@ -774,9 +753,9 @@ proc mirrors::diode {name side} {
     set top [expr {$y + $w / 2.0 + 0.435}]
     set bottom [expr {$y + $w / 2.0 - 0.7}]
     if {$side eq "left"} {
-        mirrors::rect m1 [expr {$x - $l / 2.0 - 0.26}] $bottom [expr {$x - $l / 2.0 + 0.3}] $top
+        um_rect m1 [expr {$x - $l / 2.0 - 0.26}] $bottom [expr {$x - $l / 2.0 + 0.3}] $top
     } else {
-        mirrors::rect m1 [expr {$x + $l / 2.0 - 0.3}] $bottom [expr {$x + $l / 2.0 + 0.26}] $top
+        um_rect m1 [expr {$x + $l / 2.0 - 0.3}] $bottom [expr {$x + $l / 2.0 + 0.26}] $top
     }
 }
 
@@ -785,7 +764,7 @@ proc mirrors::gates {first second} {
     lassign [mirrors::geometry $first] x1 y1 w1 l1
     lassign [mirrors::geometry $second] x2 y2 w2 l2
     set y [mirrors::gate $first]
-    mirrors::rect m1 [expr {$x1 - $l1 / 2.0 + 0.02}] [expr {$y - 0.115}] \
+    um_rect m1 [expr {$x1 - $l1 / 2.0 + 0.02}] [expr {$y - 0.115}] \
         [expr {$x2 + $l2 / 2.0 - 0.02}] [expr {$y + 0.115}]
 }
 
@@ -801,17 +780,17 @@ proc mirrors::tie {name side} {
     lassign [mirrors::geometry $name] x y w l
     set reach [expr {min($w / 2.0 - 0.1, 1.0)}]
     if {$side eq "left"} {
-        mirrors::rect li [expr {[mirrors::ring $name left] - 0.085}] [expr {$y - $reach}] \
+        um_rect li [expr {[mirrors::ring $name left] - 0.085}] [expr {$y - $reach}] \
             [expr {$x - $l / 2.0 - 0.06}] [expr {$y + $reach}]
     } else {
-        mirrors::rect li [expr {$x + $l / 2.0 + 0.06}] [expr {$y - $reach}] \
+        um_rect li [expr {$x + $l / 2.0 + 0.06}] [expr {$y - $reach}] \
             [expr {[mirrors::ring $name right] + 0.085}] [expr {$y + $reach}]
     }
 }
 
 # Join the guard rings of two neighbouring pfets on the same well
 proc mirrors::bridge {first second y} {
-    mirrors::rect li [expr {[mirrors::ring $first right] - 0.085}] [expr {$y - 0.3}] \
+    um_rect li [expr {[mirrors::ring $first right] - 0.085}] [expr {$y - 0.3}] \
         [expr {[mirrors::ring $second left] + 0.085}] [expr {$y + 0.3}]
 }
 
@@ -820,7 +799,7 @@ proc draw_mirrors {} {
     # Start from an empty cell
     # Drawing over a copy already in memory or on disk would double every device.
     load bhira_mirrors
-    mirrors::box -1000 -1000 1000 1000
+    um_box -1000 -1000 1000 1000
     select area
     delete
     select clear
@@ -853,7 +832,7 @@ proc draw_mirrors {} {
     # Place the CS tie resistor
     # Magic's rotate 90 turns the array clockwise, so the guard ring's left side
     # ends up on top and viagl puts the met1 for the VSS tie there.
-    mirrors::box 0 0 0 0
+    um_box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 XRCS \
         l 60 nx 18 guard 1 viagl 100
     select cell XRCS
@@ -863,11 +842,11 @@ proc draw_mirrors {} {
     select clear
 
     # Place the MIM capacitors
-    mirrors::box 3.0 2.0 3.0 2.0
+    um_box 3.0 2.0 3.0 2.0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCCS w 16 l 16
-    mirrors::box 23.5 2.0 23.5 2.0
+    um_box 23.5 2.0 23.5 2.0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCVH w 8 l 8
-    mirrors::box 35.0 2.0 35.0 2.0
+    um_box 35.0 2.0 35.0 2.0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCVT w 6 l 6
 
     # Chain the resistor bars
@@ -877,9 +856,9 @@ proc draw_mirrors {} {
         set lower [expr {3.005 + 0.83 * ($i - 1) - 0.125}]
         set upper [expr {3.005 + 0.83 * $i + 0.125}]
         if {$i % 2} {
-            mirrors::rect m1 62.855 $lower 64.96 $upper
+            um_rect m1 62.855 $lower 64.96 $upper
         } else {
-            mirrors::rect m1 0.86 $lower 2.965 $upper
+            um_rect m1 0.86 $lower 2.965 $upper
         }
     }
 
@@ -897,11 +876,11 @@ proc draw_mirrors {} {
         mirrors::bridge $first $second $bridge_y
     }
     foreach x {93.5 110.0} {
-        mirrors::rect li [expr {$x - 0.15}] [expr {[mirrors::ring XPSP1 top] - 0.085}] \
+        um_rect li [expr {$x - 0.15}] [expr {[mirrors::ring XPSP1 top] - 0.085}] \
             [expr {$x + 0.15}] [expr {[mirrors::ring XPFP0 bottom] + 0.085}]
     }
     set ring_top [mirrors::ring XPV1 top]
-    mirrors::rect m1 [mirrors::ring XPV1 left] [expr {$ring_top - 0.115}] \
+    um_rect m1 [mirrors::ring XPV1 left] [expr {$ring_top - 0.115}] \
         [mirrors::ring XPFC right] [expr {$ring_top + 0.115}]
 
     # Connect the bias chain
@@ -936,7 +915,7 @@ proc draw_mirrors {} {
     mirrors::wire m1 0.3 79.66 $seam 79.66 $row_b
     set gate_y [mirrors::gate XPFC]
     lassign [mirrors::geometry XPFC] x y w l
-    mirrors::rect m1 [expr {$x - $l / 2.0 + 0.02}] [expr {$gate_y - 0.115}] 117.6 [expr {$gate_y + 0.115}]
+    um_rect m1 [expr {$x - $l / 2.0 + 0.02}] [expr {$gate_y - 0.115}] 117.6 [expr {$gate_y + 0.115}]
     mirrors::wire m1 0.3 117.45 $seam 117.45 $gate_y
 
     # Place the port pads
@@ -992,14 +971,14 @@ proc draw_mirrors {} {
     mirrors::via1 79.66 $seam
 
     # Join the capacitor plates to their pads
-    mirrors::rect m3 24.0 1.3 25.4 2.1
-    mirrors::rect m3 35.5 1.3 36.9 2.1
-    mirrors::rect m4 3.5 0.3 4.9 2.6
-    mirrors::rect m4 1.1 0.3 4.9 1.1
+    um_rect m3 24.0 1.3 25.4 2.1
+    um_rect m3 35.5 1.3 36.9 2.1
+    um_rect m4 3.5 0.3 4.9 2.6
+    um_rect m4 1.1 0.3 4.9 1.1
     mirrors::via3 1.4 0.7
-    mirrors::rect m4 30.0 10.0 31.4 18.4
-    mirrors::rect m4 37.0 8.0 38.4 18.4
-    mirrors::rect m4 30.0 17.0 38.4 18.4
+    um_rect m4 30.0 10.0 31.4 18.4
+    um_rect m4 37.0 8.0 38.4 18.4
+    um_rect m4 30.0 17.0 38.4 18.4
     mirrors::via3 30.4 $north
 
     # Route CS and BUS from the resistor ends
@@ -1014,7 +993,7 @@ proc draw_mirrors {} {
     # Route VSS from the resistor guard ring
     mirrors::via1 21.3 17.855
     mirrors::via2 21.9 17.4
-    mirrors::rect m2 21.12 17.2 22.1 18.035
+    um_rect m2 21.12 17.2 22.1 18.035
 
     # Route VHV to row B
     mirrors::via2 31.0 $north
@@ -1029,33 +1008,23 @@ proc draw_mirrors {} {
 
 namespace eval core {}
 
-# Paint one rectangle given in um
-proc core::rect {layer x1 y1 x2 y2} {
-    set values {}
-    foreach value [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {
-        lappend values [format %.3fum $value]
-    }
-    magic::box values {*}$values
-    paint $layer
-}
-
 # Paint a wire of the given width along a horizontal or vertical line
 proc core::wire {layer x1 y1 x2 y2 {width 0.8}} {
     set half [expr {$width / 2.0}]
-    core::rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+    um_rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
         [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
 }
 
 # Join met3 and met4 at one point
 proc core::via3 {x y} {
-    core::rect m3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-    core::rect m4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-    core::rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    um_rect m3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    um_rect m4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    um_rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 # Label a core port on a met3 or met4 shape of the top cell
 proc core::pin {net layer x y} {
-    core::rect $layer [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    um_rect $layer [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
     magic::box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     label $net c $layer
     port make
