@@ -134,7 +134,7 @@ The short scan took 654 s of CPU at tt (``signoff sim``, schematic core) and the
 
 Cause: breakpoints every 0.25 ns across each whole clock burst made ngspice take far more time points than the flip-flops need, because it also shortens the step after every breakpoint. Without any guard the scan took 166 s at tt (a copy of the deck run by hand, schematic core), but at fast the flip-flops then miscounted in the CI run (extracted core): the second select and both deselect pulses never came.
 
-Fix: the short scan places breakpoints every 0.25 ns only over the 2 ns after each clock edge, lets the step grow to 10 ns elsewhere, ends each clock burst one cycle after its event, and checks every set and reset pulse. In the CI run (``signoff run signoff/bhira_mux.toml``, extracted core) it takes 135, 151 and 142 s of CPU at tt, slow and fast, against 509 s at fast with the full guard (the CI deck run by hand). The start-up bench guards the edges of its one clock burst in the same way, takes long steps over the supply ramps and checks the reset pulse after each release. In the same run it takes 129 to 140 s. Both use the KLU solver.
+Fix: the short scan places breakpoints every 0.25 ns only over the 2 ns after each clock edge, lets the step grow to 10 ns elsewhere, ends each clock burst one cycle after its event, and checks every set and reset pulse. In the CI run (``signoff run signoff/bhira_mux.toml``, extracted core) it takes 133, 145 and 144 s of CPU at tt, slow and fast, against 509 s at fast with the full guard (the CI deck run by hand). The start-up bench guards the edges of its one clock burst in the same way, takes long steps over the supply ramps and checks the reset pulse after each release. In the same run it takes 126 to 145 s. Both use the KLU solver.
 
 Layout rules met while drawing the core
 ---------------------------------------

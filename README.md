@@ -37,9 +37,9 @@ The figures below come from the run `signoff run signoff/bhira_mux.toml` of `mak
 | static VHV current (uA) | at most 20 | 5.67 | | | extracted core |
 | static VHV current, 8 mismatch samples (uA) | at most 20 | 5.96 worst | | | extracted core |
 | short scan errors | 0 | 0 | 0 | 0 | extracted core, transistor-level sequencer |
-| short scan CPU time (s) | | 135 | 151 | 142 | extracted core, transistor-level sequencer |
+| short scan CPU time (s) | | 133 | 145 | 144 | extracted core, transistor-level sequencer |
 | long scan errors, 16 events | 0 | 0 | | | extracted core, co-simulated sequencer |
-| long scan CPU time (s) | | 181 | | | extracted core, co-simulated sequencer |
+| long scan CPU time (s) | | 189 | | | extracted core, co-simulated sequencer |
 | bias settling after both supplies are up (us) | at most 20 | 0.00 | 0.11 | 0.00 | extracted core, transistor-level sequencer |
 | gate-source voltage after power-up with the latch on (V) | at most 0.5 | 0.00001 | 0.00004 | 0.00003 | extracted core, transistor-level sequencer |
 | sequencer testbench failures, Icarus and Verilator | 0 | 0 | | | RTL and gate netlist |
