@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 CONFIG := signoff/bhira_mux.toml
 CORE_CONFIG := signoff/bhira_core.toml
-BENCHES := ron glitch isolation vgs droop ton iq scan scan_long startup clamp_iv latch pushpull core_ron
+BENCHES := ron glitch isolation vgs droop ton iq scan scan_long startup model clamp_iv latch pushpull core_ron
 CORNERS := tt slow fast
 BENCH ?= glitch
 CORNER ?= tt
@@ -19,7 +19,7 @@ RTL_NETLIST := build/rtl/bhira_sequencer.spice
 CORE_GDS := build/layout/bhira_core.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim check-input test netlist rtl cosim crossings mismatch signoff pending layout drc lvs pex core-png model flow datasheet clean
+.PHONY: all sim check-input test netlist rtl cosim crossings mismatch signoff pending layout drc lvs pex core-png model records flow datasheet clean
 
 all: netlist cosim layout
 
@@ -111,9 +111,75 @@ signoff: all
 pending:
 	@cat signoff/pending
 
-# Parts not built yet
-model flow datasheet:
-	@echo "make $@: not built yet; the open items are listed in signoff/pending" >&2; exit 1
+# Switch model
+# The model bench compiles its own copy of the model in each run folder; this copy is
+# for decks that load the model by hand.
+MODEL_OSDI := build/model/bhira_core.osdi
+MODEL_RUN := build/model/sim
+MODEL_FIT := build/model/fit
+
+.PHONY: model-compile
+
+model-compile: $(MODEL_OSDI)
+
+$(MODEL_OSDI): models/bhira_core.va
+	@echo "compiling the switch model"
+	@mkdir -p build/model
+	openvaf models/bhira_core.va -o $@
+
+MODEL_RECORDS := build/model/records
+
+model: layout cosim $(MODEL_OSDI)
+	signoff sim $(CONFIG) model --corner tt,slow,fast --samples 0 -j 3 --out $(MODEL_RUN)
+	@mkdir -p $(MODEL_FIT) $(MODEL_RECORDS)
+	@rm -f $(MODEL_RECORDS)/spectrum.dat
+	@for corner in $(CORNERS); do \
+	  run=$(MODEL_RUN)/spec/model/$$corner; \
+	  for file in params.txt bhira_core_model.spice spectrum.dat scanline_events.txt; do \
+	    test -s $$run/$$file || { echo "make model: no $$file at $$corner; see $$run/command.log" >&2; exit 1; }; \
+	  done; \
+	  cp $$run/params.txt $(MODEL_FIT)/$$corner.txt; \
+	  cp $$run/bhira_core_model.spice $(MODEL_FIT)/$$corner.spice; \
+	  cat $$run/spectrum.dat >> $(MODEL_RECORDS)/spectrum.dat; \
+	  cp $$run/scanline_events.txt $(MODEL_RECORDS)/scanline_$$corner.txt; \
+	done
+	@echo "fitted parameters and model cards in $(MODEL_FIT), long records in $(MODEL_RECORDS)"
+
+# Long records on the model, written by its bench
+records: model
+
+# Sequencer through OpenROAD
+flow:
+	tclsh flow/bhira_sequencer.tcl
+
+# Datasheet
+DATASHEET_RUN ?= build/signoff
+SPECTRUM ?= build/datasheet/spectrum.dat
+PLOT_CONFIG := benches/plots/bhira_mux_plots.toml
+PLOT_RUNS := build/datasheet/plots
+PLOT_JOBS ?= 2
+
+datasheet: core-png
+	@if ! command -v gnuplot >/dev/null 2>&1; then \
+	  echo "installing gnuplot-nox"; mkdir -p build/datasheet; \
+	  { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; } \
+	    > build/datasheet/apt.log 2>&1 || { tail -5 build/datasheet/apt.log; \
+	      echo "make datasheet: apt-get install gnuplot-nox failed; see build/datasheet/apt.log" >&2; exit 1; }; \
+	  command -v gnuplot >/dev/null 2>&1 || { echo "make datasheet: gnuplot is still missing after apt-get" >&2; exit 1; }; \
+	fi
+	@test -f $(DATASHEET_RUN)/bhira_mux/report.json || { echo "make datasheet: no $(DATASHEET_RUN)/bhira_mux/report.json; run make test first" >&2; exit 1; }
+	@if [ "$(SPECTRUM)" = build/datasheet/spectrum.dat ]; then \
+	  mkdir -p build/datasheet; rm -f $(SPECTRUM); \
+	  for corner in $(CORNERS); do \
+	    record=$(DATASHEET_RUN)/bhira_mux/spec/model/$$corner/spectrum.dat; \
+	    test -s $$record || { echo "make datasheet: no $$record; the off-isolation spectrum is the model's long record, written by the model bench of make test" >&2; exit 1; }; \
+	    cat $$record >> $(SPECTRUM); \
+	  done; \
+	fi
+	@test -f $(SPECTRUM) || { echo "make datasheet: no $(SPECTRUM); the off-isolation spectrum is the model's long record, written by make records" >&2; exit 1; }
+	signoff sim $(PLOT_CONFIG) ron_levels edges vgs_burst --corner tt,slow,fast --samples 0 -j $(PLOT_JOBS) --out $(PLOT_RUNS)/corners
+	signoff sim $(PLOT_CONFIG) hold_off --corner tt,slow,fast --at temp=70 --samples 0 -j $(PLOT_JOBS) --out $(PLOT_RUNS)/hot
+	tclsh doc/datasheet.tcl --run $(DATASHEET_RUN) --plots $(PLOT_RUNS) --spectrum $(SPECTRUM)
 
 clean:
 	rm -rf build

@@ -252,3 +252,5 @@ Planted faults
 --------------
 
 ``bypass_push_rs`` shorts R_S in the five set push legs, in the layout and the schematic. It is caught by the vgs row: the gate reaches 5.09 V at tt and 5.28 V at fast. ``set_pull_on_hon`` takes the set pull cascode's gate from the HON track, and the glitch row catches it with 31.3 mV at tt and 26.9 mV at slow. ``lost_idle_cycle`` is caught by the rtl row. ``pwell_tap_off_cs`` leaves the island's p-well tap off CS in the layout script and is caught by the LVS check of the drawn core. Each figure comes from ``signoff sim`` on a patched copy with the layout redrawn.
+
+``switch_sizing`` types each half of the pass pair as w=6 nf=4, the finger width in place of the 24 um total, and draws the row to match (w 1.5 nf 8), so LVS still matches. The ron row catches it with 763.9 ohm at tt, and the model bench's fitted on-resistance moves from 165.4 to 681.7 ohm at tt. Both figures come from ``signoff sim`` at tt on a patched copy with the layout redrawn. The fault is registered against the ron row, and only the ron figure is repeated by CI.

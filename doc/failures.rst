@@ -146,3 +146,19 @@ Magic's full rules and the kit's KLayout deck reported three kinds of error on t
 - Unrelated met3 must keep 1.34 um from a MIM capacitor (capm.11), so the CS port of the mirror block sits in its corner and the other ports keep clear of the plates.
 
 A clamp stack drawn with shared diffusion could not tie each diode's gate to its own strip within the li spacing rules, so each stack is one generator call of three fingers without shared diffusion, wired in series.
+
+Scan line judged the element's ringing
+--------------------------------------
+
+The first 128-event scan line on the model (a copy of the deck run by hand at tt, with the tt fit) counted 31 errors. Selects and deselects came 1.4 us after an echo and showed 27 to 28 mV of glitch, and one run with 0.2 us gaps showed 350 mV.
+
+Cause: after a burst the element's motional branch rings with its 0.7 us time constant, so the element had not settled to the bus level when the select edge came. A deselect right after an echo also caught the motional current that the closing switch leaves in the element's 16 pF. The glitch figure measured the ringing, not the switch.
+
+Fix: each select and deselect comes 3 us after the last burst, as the glitch row has the bus idle. The block is 14 us, and the 16 blocks give 128 events in 226 us. The line then counts 0 errors, with glitches of 1.1 to 2.1 mV (model bench, tt).
+
+Scan line lost its clock and its sequencer
+------------------------------------------
+
+Two faults of the first scan line deck on the model (run by hand at tt) stopped the switch from turning on at all. The select edges were written in seconds to five digits, so some edge pairs 1 ns apart fell on the same time and ngspice dropped them with a warning. And d_cosim reported no ports, because the include of the sequencer named its compiled model under $ROOT, which signoff expands in its own decks only.
+
+Fix: every PWL time is written in ns to 1 ps, and the model bench writes a copy of the sequencer include with the project's path filled in and fails when the compiled sequencer is missing. With the clock running throughout, a 130 us line had taken 390 s at tt. The clock now runs only in bursts of 30 cycles around each select and deselect, the step may grow to 20 ns between bursts, and the whole 226 us line takes about 60 s at tt.

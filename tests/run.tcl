@@ -45,6 +45,10 @@ bad_input "unknown kit" {KIT=nokit} {unknown kit 'nokit'}
 puts "measurement scripts"
 source tests/cpu_time.tcl
 source tests/rtl_bench.tcl
+source tests/flow.tcl
+source tests/datasheet.tcl
+source tests/model_fit.tcl
+source tests/records.tcl
 
 puts ""
 puts "$passed passed, $failed failed"

@@ -1,0 +1,1223 @@
+#!/usr/bin/env tclsh
+# bhira-mux datasheet generator
+
+package require json
+
+namespace eval datasheet {
+    variable generator doc/datasheet.tcl
+    variable corners {tt slow fast}
+
+    # Rows in the order of the tables, with short names
+    variable order {
+        ron ron_stretch glitch glitch_stretch glitch_mismatch isolation vgs island_gate droop ton
+        iq_static iq_mismatch scan scan_long startup powerup_off model_ron rtl_failures
+        rtl_reset_unknowns flow_setup_slow flow_hold_slow flow_setup_fast flow_hold_fast
+        flow_violations
+    }
+    variable labels {
+        ron "on-resistance, 0.5 to 4.5 V, both modes"
+        ron_stretch "on-resistance, stretch"
+        glitch "peak glitch at the element"
+        glitch_stretch "peak glitch, stretch"
+        glitch_mismatch "peak glitch, %d mismatch samples"
+        isolation "off-isolation at 3.5 MHz"
+        vgs "gate-source voltage during a 4 Vpp pulse"
+        island_gate "largest other island gate voltage during a 4 Vpp pulse"
+        droop "dynamic gate droop over 200 us at 70 C"
+        ton "select edge to switch on"
+        iq_static "static VHV current"
+        iq_mismatch "static VHV current, %d mismatch samples"
+        scan "short scan errors"
+        scan_long "long scan errors, 16 events"
+        startup "bias settling after both supplies are up"
+        powerup_off "gate-source voltage after power-up with the latch on"
+        model_ron "on-resistance error of the model against the transistors"
+        rtl_failures "sequencer testbench failures, Icarus and Verilator"
+        rtl_reset_unknowns "outputs unknown after reset in Icarus"
+        flow_setup_slow "setup slack, slow corner"
+        flow_hold_slow "hold slack, slow corner"
+        flow_setup_fast "setup slack, fast corner"
+        flow_hold_fast "hold slack, fast corner"
+        flow_violations "routing, DRC and antenna violations after the flow"
+        core_ron "on-resistance of the drawn core alone"
+    }
+
+    # Sources of the command benches, which simulate no netlist
+    variable command_sources {
+        rtl "sequencer RTL and gate netlist"
+        model "model"
+        flow "routed sequencer, OpenROAD"
+    }
+}
+
+# Read and write whole files
+proc datasheet::read_text {path {hint ""}} {
+    if {![file isfile $path]} {
+        if {$hint ne ""} { error "missing $path ($hint)" }
+        error "missing $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc datasheet::write_text {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc datasheet::text_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line ne ""} { lappend lines $line }
+    }
+    return $lines
+}
+
+# A number that is neither NaN nor infinite
+proc datasheet::finite {text} {
+    return [expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]}]
+}
+
+# Parse signoff's spec/table.md
+proc datasheet::parse_table {text} {
+    set lines [text_lines $text]
+    if {[lindex $lines 0] ne "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"} {
+        error "table.md: unexpected header '[lindex $lines 0]'"
+    }
+    if {[lindex $lines 1] ne "|---|---|---|---|---|---|---|---|"} {
+        error "table.md: no separator under the header"
+    }
+    set rows {}
+    foreach line [lrange $lines 2 end] {
+        if {![string match {|*|} $line]} { error "table.md: unreadable line '$line'" }
+        set cells {}
+        foreach cell [split [string range $line 1 end-1] |] { lappend cells [string trim $cell] }
+        if {[llength $cells] != 8} { error "table.md: [llength $cells] cells in '$line'" }
+        lassign $cells about limit worst unit where least greatest status
+        if {$about eq "" || $limit eq "" || $status eq ""} { error "table.md: empty row, limit or status in '$line'" }
+        if {$worst ne "" && ![finite $worst]} { error "table.md: worst '$worst' is no number in '$line'" }
+        lappend rows [dict create about $about limit $limit worst $worst unit $unit where $where status $status]
+    }
+    if {![llength $rows]} { error "table.md: no rows" }
+    return $rows
+}
+
+# Sense and value of "at most N" or "at least N"
+proc datasheet::parse_limit {text} {
+    if {[regexp {^at (most|least) (\S+)$} $text -> word value] && [finite $value]} {
+        return [list [expr {$word eq "most" ? "max" : "min"}] $value]
+    }
+    error "unreadable limit '$text'"
+}
+
+# Parse signoff's spec/values.csv into row -> list of entries
+proc datasheet::parse_values {text} {
+    set lines [text_lines $text]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "values.csv: unexpected header '[lindex $lines 0]'"
+    }
+    set values [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} { error "values.csv: [llength $fields] fields in '$line'" }
+        lassign $fields row where value unit netlist
+        if {$row eq "" || $where eq "" || ![finite $value]} {
+            error "values.csv: unreadable line '$line'"
+        }
+        dict lappend values $row [dict create where $where value $value unit $unit netlist $netlist]
+    }
+    return $values
+}
+
+# Pick the entry nearest its limit
+proc datasheet::worst_entry {entries sense} {
+    if {$sense ni {max min}} { error "unknown sense '$sense'" }
+    if {![llength $entries]} { error "no values to pick a worst from" }
+    set worst [lindex $entries 0]
+    foreach entry [lrange $entries 1 end] {
+        set value [dict get $entry value]
+        set held [dict get $worst value]
+        if {($sense eq "max" && $value > $held) || ($sense eq "min" && $value < $held)} {
+            set worst $entry
+        }
+    }
+    return $worst
+}
+
+# Distance from the worst value to the limit, positive when met
+proc datasheet::margin {sense limit worst} {
+    switch -- $sense {
+        max { return [expr {double($limit) - $worst}] }
+        min { return [expr {double($worst) - $limit}] }
+        default { error "unknown sense '$sense'" }
+    }
+}
+
+proc datasheet::number {value} {
+    if {$value == 0} { return 0 }
+    if {abs($value) >= 1e4} { return [format %.0f $value] }
+    return [format %.4g $value]
+}
+
+proc datasheet::margin_text {sense limit worst unit} {
+    set distance [margin $sense $limit $worst]
+    set text [number $distance]
+    if {$unit ne ""} { append text " $unit" }
+    if {$limit != 0} { append text [format " (%.0f %%)" [expr {100.0 * $distance / abs($limit)}]] }
+    return $text
+}
+
+# Mean, sample sigma and worst of mismatch entries
+proc datasheet::mismatch_stats {entries sense} {
+    set count [llength $entries]
+    if {$count < 2} { error "$count mismatch samples, too few for a sigma" }
+    set sum 0.0
+    foreach entry $entries { set sum [expr {$sum + [dict get $entry value]}] }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach entry $entries { set squares [expr {$squares + ([dict get $entry value] - $mean)**2}] }
+    set worst [worst_entry $entries $sense]
+    return [dict create count $count mean $mean sigma [expr {sqrt($squares / ($count - 1))}] \
+        worst [dict get $worst value] where [dict get $worst where]]
+}
+
+# The [[spec]] rows of a configuration and its includes
+proc datasheet::config_rows {path} {
+    set rows {}
+    set block ""
+    set row {}
+    foreach line [split [read_text $path] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        if {[regexp {^\[\[?([a-z_.]+)\]\]?$} $line -> name]} {
+            if {$block eq "spec"} { lappend rows $row }
+            set block $name
+            set row [dict create]
+            continue
+        }
+        if {$block eq "" && [regexp {^include\s*=\s*"(.*)"$} $line -> included]} {
+            set rows [concat $rows [config_rows $included]]
+            continue
+        }
+        if {$block ne "spec"} { continue }
+        if {![regexp {^([a-z_]+)\s*=\s*(.+)$} $line -> key value]} {
+            error "$path: unreadable line '$line' in a spec row"
+        }
+        regexp {^"(.*)"$} $value -> value
+        dict set row $key $value
+    }
+    if {$block eq "spec"} { lappend rows $row }
+    foreach row $rows {
+        foreach key {name figure} {
+            if {![dict exists $row $key]} { error "$path: a spec row has no $key" }
+        }
+    }
+    return $rows
+}
+
+# Reason of the first signoff/pending line whose key matches
+proc datasheet::pending_reason {key text} {
+    foreach line [split $text \n] {
+        if {[regexp {^(\S+)\s+(\S.*)$} [string trim $line] -> pattern reason] && [string match $pattern $key]} {
+            return [string trim $reason]
+        }
+    }
+    return ""
+}
+
+# One "name = number" figure of a run log
+proc datasheet::log_figure {text name} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp "^$name = (\\S+)\$" [string trim $line] -> value]} { lappend found $value }
+    }
+    if {![llength $found]} { error "no figure $name in the log" }
+    if {[llength [lsort -unique $found]] > 1} { error "figure $name printed with different values" }
+    set value [lindex $found 0]
+    if {![finite $value]} { error "figure $name is no number: '$value'" }
+    return $value
+}
+
+# Columns of a wrdata file written with wr_singlescale and wr_vecnames
+proc datasheet::read_columns {text names} {
+    set lines [text_lines $text]
+    set header [string tolower [regexp -all -inline {\S+} [lindex $lines 0]]]
+    if {$header ne [string tolower $names]} { error "wrdata: columns '$header', expected '$names'" }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} { error "wrdata: [llength $fields] columns in '$line'" }
+        foreach field $fields {
+            if {![finite $field]} { error "wrdata: '$field' is no number in '$line'" }
+        }
+        lappend rows $fields
+    }
+    if {[llength $rows] < 2} { error "wrdata: fewer than two rows" }
+    return $rows
+}
+
+# Linear interpolation of column 1 at time t
+proc datasheet::interpolate {rows t} {
+    set low 0
+    set high [expr {[llength $rows] - 1}]
+    if {$t < [lindex $rows $low 0] || $t > [lindex $rows $high 0]} { error "time $t lies outside the data" }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $rows $middle 0] <= $t} { set low $middle } else { set high $middle }
+    }
+    lassign [lindex $rows $low] t0 v0
+    lassign [lindex $rows $high] t1 v1
+    if {$t1 == $t0} { return $v0 }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# Samples around an edge, against the level a lead time before it
+proc datasheet::edge_window {rows edge before after lead} {
+    set base [interpolate $rows [expr {$edge - $lead}]]
+    set window {}
+    foreach row $rows {
+        set t [lindex $row 0]
+        if {$t < $edge - $before || $t > $edge + $after} { continue }
+        lappend window [list [expr {$t - $edge}] [expr {[lindex $row 1] - $base}]]
+    }
+    if {[llength $window] < 2} { error "no samples around the edge at $edge s" }
+    return $window
+}
+
+# The model's off-isolation spectrum, one block a corner
+proc datasheet::parse_spectrum {text} {
+    variable corners
+    set spectra [dict create]
+    set corner ""
+    set placeholder 0
+    foreach line [text_lines $text] {
+        if {[regexp {^#\s*corner\s+(\S+)$} $line -> corner]} {
+            if {[dict exists $spectra $corner]} { error "spectrum: corner $corner appears twice" }
+            dict set spectra $corner {}
+            continue
+        }
+        if {[string index $line 0] eq "#"} {
+            if {[regexp -nocase {^#\s*placeholder} $line]} { set placeholder 1 }
+            continue
+        }
+        if {$corner eq ""} { error "spectrum: data before the first corner line: '$line'" }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 || ![finite [lindex $fields 0]] || ![finite [lindex $fields 1]]} {
+            error "spectrum: unreadable line '$line'"
+        }
+        set points [dict get $spectra $corner]
+        if {[llength $points] && [lindex $fields 0] <= [lindex $points end 0]} {
+            error "spectrum: frequencies of corner $corner do not rise at '$line'"
+        }
+        dict lappend spectra $corner $fields
+    }
+    foreach corner $corners {
+        if {![dict exists $spectra $corner]} { error "spectrum: no block for corner $corner" }
+        set points [dict get $spectra $corner]
+        if {[llength $points] < 2 || [lindex $points 0 0] > 0.5e6 * 1.01 || [lindex $points end 0] < 20e6 * 0.99} {
+            error "spectrum: corner $corner does not span 0.5 to 20 MHz"
+        }
+    }
+    return [dict create spectra $spectra placeholder $placeholder]
+}
+
+proc datasheet::read_spectrum {path} {
+    if {![file isfile $path]} {
+        error "no off-isolation spectrum at $path: it is the model's long record, written by make records"
+    }
+    return [parse_spectrum [read_text $path]]
+}
+
+# Replace what stands between two marker lines
+proc datasheet::replace_between {text begin end body} {
+    set first [string first $begin $text]
+    set last [string first $end $text]
+    if {$first < 0 || $last < 0 || $last < $first} { error "markers '$begin' and '$end' not found in order" }
+    if {[string first $begin $text [expr {$first + 1}]] >= 0 || [string first $end $text [expr {$last + 1}]] >= 0} {
+        error "a marker appears twice"
+    }
+    set head [string range $text 0 [expr {$first + [string length $begin] - 1}]]
+    return "$head\n\n[string trim $body \n]\n\n[string range $text $last end]"
+}
+
+# Netlist of a run folder: what is extracted and what is schematic
+proc datasheet::netlist_label {folder} {
+    set cells [read_text [file join $folder cells.spice] "no netlist of the run"]
+    set deck [read_text [file join $folder run.sp] "no deck of the run"]
+    set parts {}
+    if {[regexp -line {^\* bhira_core, extracted by Magic$} $cells]} {
+        lappend parts "extracted core"
+    } elseif {[regexp -line {^\.subckt bhira_core\s} "$cells\n$deck"]} {
+        lappend parts "schematic core"
+    } else {
+        error "$folder: the run holds no bhira_core"
+    }
+    if {[regexp -line {^\* bhira_bias, extracted} $cells]} {
+        lappend parts "extracted bias"
+    } elseif {[regexp -line {^\.subckt bhira_bias\s} "$cells\n$deck"]} {
+        lappend parts "schematic bias"
+    }
+    if {[string first sky130_fd_sc_hd__dfrtp $cells] >= 0} {
+        lappend parts "transistor-level sequencer"
+    } elseif {[regexp {d_cosim} $deck]} {
+        lappend parts "co-simulated sequencer"
+    }
+    return [join $parts ", "]
+}
+
+# Folder of one value of values.csv ("fast temp=70" runs in fast_temp_70)
+proc datasheet::run_folder {spec bench where} {
+    return [file join $spec $bench [regsub -all {[ =]} $where _]]
+}
+
+# Source of a row's figures
+proc datasheet::row_source {spec bench entries} {
+    variable command_sources
+    if {[dict exists $command_sources $bench]} { return [dict get $command_sources $bench] }
+    set sources {}
+    foreach entry $entries {
+        set label [netlist_label [run_folder $spec $bench [dict get $entry where]]]
+        if {$label ni $sources} { lappend sources $label }
+    }
+    if {![llength $sources]} { error "no run of bench $bench to name the source of" }
+    return [join $sources "; "]
+}
+
+proc datasheet::row_label {name about unit count} {
+    variable labels
+    if {[dict exists $labels $name]} {
+        set label [dict get $labels $name]
+        if {[string first %d $label] >= 0} { set label [format $label $count] }
+    } else {
+        set label $about
+    }
+    if {$unit ne ""} { append label " ($unit)" }
+    return $label
+}
+
+# Join a run's table, values and report into one record a row
+proc datasheet::row_results {folder config_path pending_text} {
+    variable order
+    variable command_sources
+    set name [file tail $folder]
+    set spec [file join $folder spec]
+    set table [parse_table [read_text [file join $spec table.md] "run make test first"]]
+    set values [parse_values [read_text [file join $spec values.csv] "run make test first"]]
+    set report [json::json2dict [read_text [file join $folder report.json] "run make test first"]]
+    set items [dict create]
+    if {[dict exists $report checks spec items]} {
+        foreach item [dict get $report checks spec items] { dict set items [dict get $item name] $item }
+    }
+    set rows [dict create]
+    foreach row [config_rows $config_path] {
+        if {[dict exists $row about]} { dict set rows [dict get $row about] $row }
+    }
+
+    set results {}
+    foreach line $table {
+        set about [dict get $line about]
+        if {![dict exists $rows $about]} { error "$spec/table.md: row '$about' is in no spec row of $config_path" }
+        set row [dict get $rows $about]
+        set row_name [dict get $row name]
+        set bench [lindex [split [dict get $row figure] .] 0]
+        lassign [parse_limit [dict get $line limit]] sense limit
+        set status [dict get $line status]
+        set unit [dict get $line unit]
+        set entries [expr {[dict exists $values $row_name] ? [dict get $values $row_name] : {}}]
+        set result [dict create name $row_name bench $bench sense $sense limit $limit unit $unit \
+            limit_text [dict get $line limit] stretch [expr {[dict exists $row stretch] && [dict get $row stretch] eq "true"}] \
+            label [row_label $row_name $about $unit [llength $entries]] measured 0]
+        if {$status eq "not measured"} {
+            set reason ""
+            if {[dict exists $items $row_name pending]} { set reason [dict get $items $row_name pending] }
+            if {$reason eq ""} { set reason [pending_reason "$name:spec:$row_name" $pending_text] }
+            if {$reason eq ""} { error "row $row_name is not measured and signoff/pending gives no reason" }
+            dict set result reason $reason
+            dict set result status "not measured"
+            dict set result source [expr {[dict exists $command_sources $bench] ? [dict get $command_sources $bench] : ""}]
+        } else {
+            if {![llength $entries]} { error "row $row_name is '$status' but values.csv holds no value of it" }
+            set worst [worst_entry $entries $sense]
+            dict set result measured 1
+            dict set result entries $entries
+            dict set result worst [dict get $worst value]
+            dict set result where [dict get $worst where]
+            dict set result status [expr {[string match met* $status] ? "met" : $status}]
+            dict set result source [row_source $spec $bench $entries]
+        }
+        lappend results $result
+    }
+
+    # Sort into the order of the tables
+    set sorted {}
+    foreach row_name $order {
+        foreach result $results { if {[dict get $result name] eq $row_name} { lappend sorted $result } }
+    }
+    foreach result $results { if {[dict get $result name] ni $order} { lappend sorted $result } }
+    return $sorted
+}
+
+# Commit and state of the checkout that holds a folder
+proc datasheet::checkout {folder} {
+    if {[catch {exec -ignorestderr git -C $folder rev-parse --show-toplevel} top]} {
+        error "cannot name the commit of $folder: $top"
+    }
+    set commit [exec -ignorestderr git -C $top rev-parse --short HEAD]
+    set time [exec -ignorestderr git -C $top log -1 --format=%ct HEAD]
+    set status [exec -ignorestderr git -C $top --no-optional-locks status --porcelain]
+    return [dict create top $top commit $commit time $time clean [expr {[string trim $status] eq ""}]]
+}
+
+proc datasheet::utc {seconds} {
+    return [clock format $seconds -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+}
+
+# Words that name a run by its commit and date
+proc datasheet::run_words {checkout seconds {place ""}} {
+    set commit [dict get $checkout commit]
+    set made "made [utc $seconds]"
+    if {$place ne ""} { append made " in $place" }
+    if {$seconds < [dict get $checkout time]} {
+        return "$made on a commit before $commit"
+    }
+    set state [expr {[dict get $checkout clean] ? "was clean" : "had uncommitted changes"}]
+    return "$made on commit $commit, whose tree $state"
+}
+
+# Inputs recorded in report.json that differ from the checkout
+proc datasheet::changed_inputs {top inputs} {
+    set changed {}
+    dict for {path digest} $inputs {
+        set file [file join $top $path]
+        if {![file isfile $file] || [lindex [exec sha256sum $file] 0] ne $digest} { lappend changed $path }
+    }
+    return $changed
+}
+
+# Add a tEXt note after the PNG header
+proc datasheet::png_note {path text} {
+    set handle [open $path rb]
+    set data [read $handle]
+    close $handle
+    if {[string range $data 0 7] ne "\x89PNG\r\n\x1a\n" || [string range $data 12 15] ne "IHDR"} {
+        error "$path is no PNG"
+    }
+    set body "Comment\x00[encoding convertto iso8859-1 $text]"
+    set chunk [binary format I [string length $body]]tEXt$body
+    append chunk [binary format I [zlib crc32 tEXt$body]]
+    set handle [open $path wb]
+    puts -nonewline $handle "[string range $data 0 32]$chunk[string range $data 33 end]"
+    close $handle
+}
+
+# Markdown table from a header and rows
+proc datasheet::markdown_table {header rows} {
+    set lines [list "| [join $header { | }] |" "|[string repeat ---| [llength $header]]"]
+    foreach row $rows { lappend lines "| [join $row { | }] |" }
+    return [join $lines \n]
+}
+
+# Rows between two times, with time shifted and scaled
+proc datasheet::slice {rows from to origin scale} {
+    set kept {}
+    foreach row $rows {
+        set t [lindex $row 0]
+        if {$t < $from || $t > $to} { continue }
+        lappend kept [lreplace $row 0 0 [expr {($t - $origin) * $scale}]]
+    }
+    if {[llength $kept] < 2} { error "no samples between $from and $to s" }
+    return $kept
+}
+
+proc datasheet::write_rows {path rows} {
+    set lines {}
+    foreach row $rows { lappend lines [join [lmap field $row {format %.6g $field}] " "] }
+    write_text $path "[join $lines \n]\n"
+}
+
+# Conditions of a run from the first lines of its deck
+proc datasheet::run_conditions {folder} {
+    set deck [read_text [file join $folder run.sp] "no deck of the run"]
+    if {![regexp -line {^\* run at (.+)$} $deck -> conditions]} { error "$folder/run.sp names no corner" }
+    if {[regexp -line {^\.param vhv=(\S+)$} $deck -> vhv]} { append conditions ", VHV $vhv V" }
+    return $conditions
+}
+
+# The crossings table of the design review, section Crossings
+proc datasheet::review_crossings {text} {
+    set lines [split $text \n]
+    set start [lsearch -exact $lines Crossings]
+    if {$start < 0 || ![string match ---* [lindex $lines [expr {$start + 1}]]]} {
+        error "the design review has no section Crossings"
+    }
+    set rows {}
+    set row {}
+    set open 0
+    foreach line [lrange $lines [expr {$start + 2}] end] {
+        if {[regexp {^\s+\* - (.+)$} $line -> cell]} {
+            if {[llength $row]} { lappend rows $row }
+            set row [list [string trim $cell]]
+            set open 1
+        } elseif {$open && [regexp {^\s+- (.+)$} $line -> cell]} {
+            lappend row [string trim $cell]
+        } elseif {$open && [string trim $line] ne "" && ![string match " *" $line]} {
+            break
+        }
+    }
+    if {[llength $row]} { lappend rows $row }
+    if {[lindex $rows 0] ne {bench {worst at the crossings} where}} { error "the crossings table of the design review has an unexpected header" }
+    set rows [lrange $rows 1 end]
+    if {![llength $rows]} { error "the crossings table of the design review is empty" }
+    foreach row $rows {
+        if {[llength $row] != 3} { error "the crossings table of the design review has a row of [llength $row] cells" }
+    }
+    return $rows
+}
+
+# The mismatch table of the README, section Mismatch and crossings
+proc datasheet::readme_mismatch {text} {
+    set start [string first "## Mismatch and crossings" $text]
+    if {$start < 0} { error "the README has no section Mismatch and crossings" }
+    set rows {}
+    set seen 0
+    foreach line [split [string range $text $start end] \n] {
+        if {[string match |* $line]} {
+            set seen 1
+            set cells [lmap cell [split [string range [string trim $line] 1 end-1] |] {string trim $cell}]
+            if {[llength $cells] != 5} { error "the README's mismatch table has a row of [llength $cells] cells" }
+            lappend rows $cells
+        } elseif {$seen} {
+            break
+        }
+    }
+    if {[lindex $rows 0] ne {figure mean sigma worst limit}} { error "the README's mismatch table has an unexpected header" }
+    set rows [lrange $rows 2 end]
+    if {![llength $rows]} { error "the README's mismatch table is empty" }
+    return $rows
+}
+
+# Mismatch record of make mismatch, or the README's copy of it
+proc datasheet::mismatch_record {folder config_path readme_text} {
+    set path [file join $folder spec values.csv]
+    if {![file isfile $path]} {
+        return [dict create present 0 folder $folder rows [readme_mismatch $readme_text]]
+    }
+    set values [parse_values [read_text $path]]
+    set rows {}
+    set sources {}
+    foreach row [config_rows $config_path] {
+        if {![dict exists $row samples] || ![dict exists $values [dict get $row name]]} { continue }
+        set sense [expr {[dict exists $row max] ? "max" : "min"}]
+        set entries [dict get $values [dict get $row name]]
+        set stats [mismatch_stats $entries $sense]
+        set bench [lindex [split [dict get $row figure] .] 0]
+        set label [row_label [dict get $row name] [dict get $row about] [dict get $row unit] [dict get $stats count]]
+        lappend rows [list $label [dict get $stats count] [number [dict get $stats mean]] \
+            [number [dict get $stats sigma]] "[number [dict get $stats worst]] ([dict get $stats where])" \
+            "at [expr {$sense eq "max" ? "most" : "least"}] [dict get $row $sense]"]
+        set source [row_source [file join $folder spec] $bench $entries]
+        if {$source ni $sources} { lappend sources $source }
+    }
+    if {![llength $rows]} { error "$path holds no mismatch row" }
+    return [dict create present 1 rows $rows date [file mtime $path] source [join $sources "; "]]
+}
+
+# Crossing record of make crossings, or the design review's copy of it
+proc datasheet::crossing_record {folder config_path review_text} {
+    set spec [file join $folder spec]
+    set path [file join $spec values.csv]
+    if {![file isfile $path]} {
+        return [dict create present 0 folder $folder rows [review_crossings $review_text]]
+    }
+    set values [parse_values [read_text $path]]
+    set rows {}
+    set held 1
+    foreach row [config_rows $config_path] {
+        lassign [split [dict get $row figure] .] bench figure
+        if {[dict exists $row samples] || [dict exists $row stretch] || ![file isdirectory [file join $spec $bench]]} { continue }
+        set name [dict get $row name]
+        if {[dict exists $values $name]} {
+            set entries [dict get $values $name]
+        } else {
+            # Own rows of the main configuration are not in the crossing table, so read their logs
+            set entries {}
+            foreach run [lsort [glob -type d [file join $spec $bench *]]] {
+                set value [log_figure [read_text [file join $run run.log]] $figure]
+                lappend entries [dict create where [file tail $run] value $value]
+            }
+        }
+        set sense [expr {[dict exists $row max] ? "max" : "min"}]
+        set worst [worst_entry $entries $sense]
+        set run [run_folder $spec $bench [dict get $worst where]]
+        set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
+        set limit [dict get $row $sense]
+        if {[margin $sense $limit [dict get $worst value]] < 0} { set held 0 }
+        lappend rows [list [row_label $name [dict get $row about] $unit 0] [number [dict get $worst value]] \
+            [run_conditions $run] "at [expr {$sense eq "max" ? "most" : "least"}] [number $limit]" \
+            [margin_text $sense $limit [dict get $worst value] $unit] [row_source $spec $bench $entries]]
+    }
+    if {![llength $rows]} { error "$path holds no crossing row" }
+    return [dict create present 1 rows $rows held $held date [file mtime $path]]
+}
+
+# Options of the command line
+proc datasheet::options {arguments} {
+    set options [dict create run build/signoff plots build/datasheet/plots work build/datasheet/work \
+        spectrum build/model/records/spectrum.dat mismatch build/mismatch crossings build/crossings \
+        doc doc readme README.md]
+    if {[llength $arguments] % 2} { error "usage: tclsh doc/datasheet.tcl ?--[join [dict keys $options] { DIR? ?--}] DIR?" }
+    foreach {key value} $arguments {
+        set option [string range $key 2 end]
+        if {![string match --* $key] || ![dict exists $options $option]} {
+            error "unknown option $key (options: --[join [dict keys $options] {, --}])"
+        }
+        dict set options $option $value
+    }
+    return $options
+}
+
+# One plot run at one corner
+proc datasheet::plot_run {base bench corner} {
+    set runs [glob -nocomplain -type d [file join $base spec $bench $corner] [file join $base spec $bench ${corner}_temp_*]]
+    if {[llength $runs] != 1} { error "no single plot run of $bench at $corner under $base (make datasheet runs them)" }
+    return [lindex $runs 0]
+}
+
+# Source and run of one plot bench over the corners
+proc datasheet::plot_runs {base bench checkout} {
+    variable corners
+    set runs [dict create]
+    set sources {}
+    set newest 0
+    foreach corner $corners {
+        set run [plot_run $base $bench $corner]
+        dict set runs $corner $run
+        set source [netlist_label $run]
+        if {$source ni $sources} { lappend sources $source }
+        set newest [expr {max($newest, [file mtime [file join $run run.log]])}]
+    }
+    return [dict create runs $runs source [join $sources "; "] words [run_words $checkout $newest]]
+}
+
+# Draw one PNG with gnuplot and note what made it
+proc datasheet::plot {script output strings numbers note} {
+    variable generator
+    file delete $output
+    set assignments [list "output='[string map {' ''} $output]'"]
+    dict for {key value} $strings { lappend assignments "$key='[string map {' ''} $value]'" }
+    dict for {key value} $numbers { lappend assignments "$key=$value" }
+    if {[catch {exec gnuplot -e [join $assignments "; "] $script 2>@stderr} message]} {
+        error "gnuplot $script failed: $message"
+    }
+    if {![file isfile $output] || [file size $output] == 0} { error "gnuplot $script wrote no $output" }
+    png_note $output "Generated by $generator (make datasheet) with gnuplot and $script from $note."
+    puts "datasheet: wrote $output"
+}
+
+proc datasheet::run_caption {bench {conditions ""}} {
+    return "Plot run of make datasheet, benches/plots/$bench.sp through benches/plots/bhira_mux_plots.toml at tt, slow and fast$conditions"
+}
+
+# Plot data from the plot runs, and the PNGs
+proc datasheet::draw_plots {options checkout limits} {
+    variable corners
+    set base [dict get $options plots]
+    set work [dict get $options work]
+    set doc [dict get $options doc]
+    file mkdir $work
+    set facts [dict create]
+
+    # On-resistance against level
+    set info [plot_runs [file join $base corners] ron_levels $checkout]
+    set worst [dict create value 0]
+    foreach corner $corners {
+        set text [read_text [file join [dict get $info runs $corner] ron_levels.dat]]
+        set rows [read_columns $text {level static_ohm dynamic_ohm}]
+        if {[llength $rows] != 17} { error "ron_levels at $corner: [llength $rows] levels, expected 17" }
+        write_rows [file join $work ron_$corner.dat] $rows
+        foreach row $rows {
+            lassign $row level static dynamic
+            foreach mode {static dynamic} value [list $static $dynamic] {
+                if {$value > [dict get $worst value]} {
+                    set worst [dict create value $value corner $corner mode $mode level $level]
+                }
+            }
+        }
+    }
+    dict set info worst $worst
+    dict set facts ron $info
+    plot doc/plots/ron_levels.gp [file join $doc ron_levels.png] [dict create work $work \
+        heading "On-resistance against bus level ([dict get $info source]), limit [dict get $limits ron] ohm" \
+        caption [run_caption ron_levels] made [dict get $info words]] {} \
+        "the plot runs in [file join $base corners]"
+
+    # Element voltage at the edges
+    set info [plot_runs [file join $base corners] edges $checkout]
+    set worst [dict create value 0]
+    foreach corner $corners {
+        set run [dict get $info runs $corner]
+        set rows [read_columns [read_text [file join $run edges.dat]] {time v(xdcr)}]
+        set log [read_text [file join $run run.log]]
+        foreach {edge seconds} {static_off 4 static_on 10 dynamic_off 16 dynamic_on 20} {
+            set window [edge_window $rows [expr {$seconds * 1e-6}] 0.2e-6 2.5e-6 5e-9]
+            write_rows [file join $work edges_${corner}_$edge.dat] [lmap sample $window {
+                list [expr {[lindex $sample 0] * 1e9}] [expr {[lindex $sample 1] * 1e3}]
+            }]
+            set peak [log_figure $log edge_${seconds}us_mv]
+            if {$peak > [dict get $worst value]} { set worst [dict create value $peak corner $corner edge $edge] }
+        }
+    }
+    dict set info worst $worst
+    dict set facts edges $info
+    plot doc/plots/edges.gp [file join $doc edges.png] [dict create work $work \
+        heading "Element voltage at the select edges, bus idle ([dict get $info source])" \
+        caption [run_caption edges] made [dict get $info words]] {} \
+        "the plot runs in [file join $base corners]"
+
+    # Gate-source voltage during a burst
+    set info [plot_runs [file join $base corners] vgs_burst $checkout]
+    set worst [dict create value 0]
+    foreach corner $corners {
+        set run [dict get $info runs $corner]
+        set rows [read_columns [read_text [file join $run vgs_burst.dat]] {time vgs v(bus)}]
+        set log [read_text [file join $run run.log]]
+        foreach {mode select} {static 2e-6 dynamic 8e-6} {
+            write_rows [file join $work vgs_${corner}_$mode.dat] \
+                [slice $rows [expr {$select - 0.1e-6}] [expr {$select + 2.6e-6}] $select 1e6]
+            set peak [log_figure $log ${mode}_peak_v]
+            if {$peak > [dict get $worst value]} { set worst [dict create value $peak corner $corner mode $mode] }
+        }
+    }
+    dict set info worst $worst
+    dict set facts vgs $info
+    plot doc/plots/vgs_burst.gp [file join $doc vgs_burst.png] [dict create work $work \
+        heading "Switch gate-source voltage during a 4 Vpp burst ([dict get $info source])" \
+        caption [run_caption vgs_burst] made [dict get $info words]] [dict create limit [dict get $limits vgs]] \
+        "the plot runs in [file join $base corners]"
+
+    # Latch in dynamic off at 70 C
+    set info [plot_runs [file join $base hot] hold_off $checkout]
+    set figures [dict create]
+    foreach corner $corners {
+        set run [dict get $info runs $corner]
+        set rows [read_columns [read_text [file join $run hold_off.dat]] {time vgs vgbs}]
+        write_rows [file join $work hold_$corner.dat] [slice $rows 8e-6 1 10e-6 1e6]
+        set log [read_text [file join $run run.log]]
+        foreach name {gb_peak_v gb_100us_v gb_200us_v g_100us_v g_burst_v} {
+            dict set figures $corner $name [log_figure $log $name]
+        }
+        set above [regexp -line {^hold_off: GB stays above 1 V$} $log]
+        set crossed [regexp -line {^gb_1v_us = } $log]
+        if {$above == $crossed} { error "$run/run.log: neither a 1 V crossing of GB nor its absence is printed" }
+        dict set figures $corner gb_1v_us [expr {$crossed ? [log_figure $log gb_1v_us] : ""}]
+    }
+    dict set info figures $figures
+    dict set facts hold $info
+    plot doc/plots/hold_off.gp [file join $doc hold_off.png] [dict create work $work \
+        heading "GB and G in dynamic off at 70 C ([dict get $info source])" \
+        caption [run_caption hold_off ", 70 C"] made [dict get $info words]] {} \
+        "the plot runs in [file join $base hot]"
+
+    # Off-isolation spectrum of the model
+    set path [dict get $options spectrum]
+    set spectrum [read_spectrum $path]
+    set iso [dict create]
+    foreach corner $corners {
+        set points [dict get $spectrum spectra $corner]
+        write_rows [file join $work spectrum_$corner.dat] [lmap point $points {
+            list [expr {[lindex $point 0] / 1e6}] [lindex $point 1]
+        }]
+        dict set iso $corner [interpolate $points 3.5e6]
+    }
+    set placeholder [dict get $spectrum placeholder]
+    set caption "Model record $path, from the model bench"
+    set words "written [utc [file mtime $path]]"
+    if {$placeholder} {
+        set caption "Placeholder file $path"
+        set words "made up to develop the datasheet, not a result"
+    }
+    dict set facts spectrum [dict create path $path words $words placeholder $placeholder iso $iso]
+    plot doc/plots/isolation_spectrum.gp [file join $doc isolation_spectrum.png] [dict create work $work \
+        heading "Off-isolation spectrum, 4 Vpp on the bus (model)" caption $caption made $words] \
+        [dict create limit [dict get $limits isolation] placeholder $placeholder] $path
+
+    return $facts
+}
+
+proc datasheet::result_of {results name} {
+    foreach result $results { if {[dict get $result name] eq $name} { return $result } }
+    error "the run has no row $name"
+}
+
+proc datasheet::range_text {values unit} {
+    set low [number [tcl::mathfunc::min {*}$values]]
+    set high [number [tcl::mathfunc::max {*}$values]]
+    if {$low eq $high} { return "$low $unit" }
+    return "$low to $high $unit"
+}
+
+# Results table of one run
+proc datasheet::results_table {results} {
+    set rows {}
+    foreach result $results {
+        if {[dict get $result measured]} {
+            set status [dict get $result status]
+            if {[dict get $result stretch]} { append status ", stretch" }
+            lappend rows [list [dict get $result label] [dict get $result limit_text] [number [dict get $result worst]] \
+                [dict get $result where] [margin_text [dict get $result sense] [dict get $result limit] \
+                [dict get $result worst] [dict get $result unit]] $status [dict get $result source]]
+        } else {
+            lappend rows [list [dict get $result label] [dict get $result limit_text] "not measured" "" "" \
+                "not measured" [dict get $result source]]
+        }
+    }
+    return [markdown_table {figure limit worst where margin status source} $rows]
+}
+
+# Rows that were not measured, grouped by their reason
+proc datasheet::open_rows {results} {
+    set groups [dict create]
+    foreach result $results {
+        if {![dict get $result measured]} { dict lappend groups [dict get $result reason] "`[dict get $result name]`" }
+    }
+    if {![dict size $groups]} { return "" }
+    set lines [list "The rows below were not measured in this run, for the reasons that signoff/pending gives:"]
+    lappend lines ""
+    dict for {reason names} $groups { lappend lines "- [join $names {, }]: $reason." }
+    return [join $lines \n]
+}
+
+proc datasheet::markdown {facts} {
+    variable generator
+    set mux [dict get $facts mux]
+    set core [dict get $facts core]
+    set plots [dict get $facts plots]
+    set results [dict get $mux results]
+    set sections {}
+
+    lappend sections "<!-- Generated by $generator (make datasheet) from the make test run in [dict get $facts run] and the plot runs in [dict get $facts plots_folder]. Edit the generator, not this file. -->"
+    lappend sections "# bhira-mux datasheet"
+    lappend sections "bhira-mux is the element-select switch of a PMUT matrix-probe chip on SKY130. It connects one transducer element (XDCR) to one column bus (BUS) and passes 4 Vpp bipolar transmit pulses around 2.5 V while it is selected. While it is not selected it blocks them. The switch is a back-to-back nfet_g5v0d10v5 pair in an isolated p-well whose body is the floating common source CS. A pulse-triggered floating gate driver sets and resets a latch on that island, and a beta-multiplier reference sets its pulse currents through res_high_po source resistors. A SystemVerilog sequencer turns the select and mode pins into set, reset and hold pulses. The switch, driver and clamps form the drawn core, bhira_core."
+    lappend sections "```\n[dict get $facts diagram]\n```"
+
+    # Operation
+    set droop [result_of $results droop]
+    set hold [dict get $plots hold]
+    set figures [dict get $hold figures]
+    set corners [dict keys $figures]
+    set at_100 [lmap corner $corners {dict get $figures $corner gb_100us_v}]
+    set at_200 [lmap corner $corners {dict get $figures $corner gb_200us_v}]
+    set crossed {}
+    set stayed {}
+    foreach corner $corners {
+        set time [dict get $figures $corner gb_1v_us]
+        if {$time eq ""} { lappend stayed $corner } else { lappend crossed "[number $time] us at $corner" }
+    }
+    if {![llength $stayed]} {
+        set crossing "It fell below 1 V after [join $crossed {, }]."
+    } elseif {![llength $crossed]} {
+        set crossing "It stayed above 1 V for the whole 200 us at every corner."
+    } else {
+        set crossing "It fell below 1 V after [join $crossed {, }], and stayed above 1 V for the whole 200 us at [join $stayed { and }]."
+    }
+    set g_rest [expr {1e6 * [tcl::mathfunc::max {*}[lmap corner $corners {expr {abs([dict get $figures $corner g_100us_v])}}]]}]
+    set g_burst [tcl::mathfunc::max {*}[lmap corner $corners {dict get $figures $corner g_burst_v}]]
+    if {[tcl::mathfunc::max {*}$at_100] <= 1.0} {
+        set review "The review of the first cut found the same on the schematic, with GB below 1 V within about 100 us."
+    } else {
+        set review "The review of the first cut found GB below 1 V within about 100 us on the schematic. On the extracted core GB decays more slowly, which leaves MN1 further on."
+    }
+    lappend sections "## Operation"
+    lappend sections "You select the element by driving SEL high and deselect it by driving SEL low, synchronously to CLK. A rising SEL starts a set pulse of [dict get $facts set_cycles] clock cycles, which charges the switch gate G above CS. A falling SEL starts a reset pulse of [dict get $facts rst_cycles] cycles, which discharges it. At least one idle cycle separates opposite pulses. Every current that a pulse pushes into the floating island is pulled out on the same pulse, so the element sees almost no charge."
+    lappend sections "MODE chooses how each state is held."
+    lappend sections [markdown_table {state "static mode (MODE = 1)" "dynamic mode (MODE = 0)"} [list \
+        [list on "HON pushes about 1.9 uA into the drive node, which returns through the clamp and the on channel to the bus. G keeps the charge of the set pulse behind the peak-hold diode, and MN2 holds GB at CS." \
+            "No current flows. G keeps its charge against leakage, and MN2 holds GB at CS. The gate droops at most [number [dict get $droop worst]] % over 200 us at 70 C (droop row below)."] \
+        [list off "HOFF pushes about 0.43 uA into GB and pulls the same current from G, so MN1 holds G at CS." \
+            "No current flows. GB decays after the reset pulse and MN1 drifts towards its threshold, so the off state rests on G holding no charge."]]]
+    lappend sections "The hold currents are those of the push and pull design bench at tt on the schematic driver (design review, section Design benches). HON and HOFF drop the cycle before an opposite pulse."
+    lappend sections "The plot run benches/plots/hold_off.sp ([dict get $hold source]) holds the switch off in dynamic mode at 70 C for 200 us. It was [dict get $hold words]. GB stood [range_text $at_100 V] above CS 100 us after the deselect and [range_text $at_200 V] after 200 us. $crossing G stayed within [number $g_rest] uV of CS, and a blocked 4 Vpp burst 200 us after the deselect lifted it at most [number $g_burst] V above CS. $review"
+    lappend sections "!\[GB and G in dynamic off at 70 C\](hold_off.png)"
+
+    # Pin timing
+    set ton [result_of $results ton]
+    set period 20
+    lappend sections "## Pin timing"
+    lappend sections "The sequencer samples SEL and MODE on each rising edge of CLK, so both must be synchronous to CLK. SET, RST, HON and HOFF are its outputs into the core. They are not pins of the IP, but they set the timing at the switch. The pulse lengths are the parameters SET_CYCLES and RST_CYCLES of rtl/bhira_sequencer.sv."
+    lappend sections [markdown_table {signal timing} [list \
+        [list CLK "50 MHz ($period ns period)"] \
+        [list RST_N "Hold it low until VDD and VHV have both been in range for at least 20 us. RST is asserted while RST_N is low, and until the fourth rising edge of CLK after RST_N rises."] \
+        [list "SEL, MODE" "Sampled on the rising edge of CLK."] \
+        [list SET "Asserted on the second rising edge after a rising SEL is sampled, for [dict get $facts set_cycles] cycles ([expr {[dict get $facts set_cycles] * $period}] ns)."] \
+        [list RST "Asserted on the second rising edge after a falling SEL is sampled, for [dict get $facts rst_cycles] cycles ([expr {[dict get $facts rst_cycles] * $period}] ns)."] \
+        [list HON "Hold output. Asserted in static mode while the switch is on, from the end of SET. It drops on the edge after a falling SEL is sampled, one cycle before RST."] \
+        [list HOFF "Hold output. Asserted in static mode while the switch is off, from the end of RST. It drops on the edge after a rising SEL is sampled, one cycle before SET."] \
+        [list "switch on" "[number [dict get $ton worst]] ns from the SEL edge to 90 % of the held gate-source voltage at the [dict get $ton where] corner (ton row below)."]]]
+    lappend sections "HON and HOFF follow a change of MODE on the edge after it is sampled. If SEL returns during the idle cycle, the sequencer goes back to holding only when the last pulse ran its full length. A cut pulse is repeated in full."
+
+    # Ports
+    lappend sections "## Ports"
+    lappend sections [markdown_table {port direction level function} {
+        {XDCR analog "0.5 to 4.5 V" "transducer element"}
+        {BUS analog "0.5 to 4.5 V, idle 2.5 V" "column bus"}
+        {CLK input "VDD logic" "50 MHz sequencer clock"}
+        {RST_N input "VDD logic" "active-low reset"}
+        {SEL input "VDD logic, synchronous to CLK" "1 selects the element"}
+        {MODE input "VDD logic, synchronous to CLK" "1 static (held by bias current), 0 dynamic (latched)"}
+        {VHV supply "9.0 to 10.0 V" "pulse mirrors, deep n-well"}
+        {VDD supply "1.62 to 1.98 V" "logic and bias reference"}
+        {VSS supply "0 V" ground}
+    }]
+
+    # Results
+    lappend sections "## Results"
+    lappend sections "The figures below come from `signoff run signoff/bhira_mux.toml` in `make test`, [dict get $mux words]. [dict get $mux inputs] Its verdict was SIGNOFF [dict get $mux verdict]."
+    lappend sections "The source column names the netlist of each figure, as read from the netlists of its runs. In every bench that holds the core, the core is the Magic extraction of the drawn layout (capacitance only). The bias reference and the kit's pin buffers stay schematics, which is why signoff reports these rows as met on the schematic. The margin is the distance from the worst value to the limit, with its share of the limit. A stretch row gates nothing."
+    lappend sections [results_table $results]
+    set open [open_rows $results]
+    if {$open ne ""} { lappend sections $open }
+
+    set core_results [dict get $core results]
+    lappend sections "### Drawn core"
+    lappend sections "The drawn core is judged alone, with the bias schematic and kit-cell pin drivers around it, by `signoff run signoff/bhira_core.toml` in `make test`, [dict get $core words]. [dict get $core inputs] Its verdict was SIGNOFF [dict get $core verdict]."
+    set rows {}
+    foreach result $core_results {
+        lappend rows [list [dict get $result label] [dict get $result limit_text] [number [dict get $result worst]] \
+            [dict get $result where] [margin_text [dict get $result sense] [dict get $result limit] \
+            [dict get $result worst] [dict get $result unit]] [dict get $result status] [dict get $result source]]
+    }
+    foreach check [dict get $core checks] { lappend rows $check }
+    lappend sections [markdown_table {figure limit worst where margin status source} $rows]
+    lappend sections "!\[Drawn core\](bhira_core.png)"
+    lappend sections "The picture is rendered by `make core-png` from build/layout/bhira_core.gds."
+
+    # Curves
+    set ron [dict get $plots ron]
+    set edges [dict get $plots edges]
+    set vgs [dict get $plots vgs]
+    set spectrum [dict get $plots spectrum]
+    lappend sections "### Curves"
+    lappend sections "Each curve comes from a short plot run of `make datasheet` at tt, slow and fast, with the core extracted from the drawn layout as in the rows above. The decks are in benches/plots/ and run through their own configuration, benches/plots/bhira_mux_plots.toml, which includes the specification's corners."
+    set worst [dict get $ron worst]
+    lappend sections "!\[On-resistance against bus level\](ron_levels.png)"
+    lappend sections "On-resistance against the bus level in static mode (solid) and dynamic mode (dashed). Each mode is selected with the bus idle at 2.5 V, and the bus is then stepped from 0.5 to 4.5 V in 0.25 V steps of 4 us. The highest is [number [dict get $worst value]] ohm at [number [dict get $worst level]] V in [dict get $worst mode] mode at [dict get $worst corner]. Plot run benches/plots/ron_levels.sp ([dict get $ron source]), [dict get $ron words]."
+    set worst [dict get $edges worst]
+    lappend sections "!\[Element voltage at the select edges\](edges.png)"
+    lappend sections "Element voltage at the four select edges with the bus idle, against its level 5 ns before the edge. The largest excursion is [number [dict get $worst value]] mV ([string map {static_ {static } dynamic_ {dynamic } on turn-on off turn-off} [dict get $worst edge]], [dict get $worst corner]). Plot run benches/plots/edges.sp ([dict get $edges source]), [dict get $edges words]."
+    set worst [dict get $vgs worst]
+    lappend sections "!\[Switch gate-source voltage during a burst\](vgs_burst.png)"
+    lappend sections "Switch gate-source voltage while a 4 Vpp burst at 3.5 MHz passes, 200 ns after a static and a dynamic select. The peak is [number [dict get $worst value]] V ([dict get $worst mode] mode, [dict get $worst corner]). Plot run benches/plots/vgs_burst.sp ([dict get $vgs source]), [dict get $vgs words]."
+    lappend sections "!\[Off-isolation spectrum\](isolation_spectrum.png)"
+    if {[dict get $spectrum placeholder]} {
+        lappend sections "The off-isolation spectrum is the model's long record, which the model bench writes at every corner of `make test` (and `make records` into build/model/records/spectrum.dat). That record did not exist when this datasheet was generated, so the plot was drawn from the made-up placeholder file [dict get $spectrum path] and shows no result. The isolation row above is the figure of the extracted core at 3.5 MHz."
+    } else {
+        set iso [dict get $spectrum iso]
+        lappend sections "Off-isolation from the bus to the element over 0.5 to 20 MHz, from the model's long record ([dict get $spectrum words], [dict get $spectrum path]). At 3.5 MHz the model gives [range_text [dict values $iso] dB] over the corners, against [number [dict get [result_of $results isolation] worst]] dB worst from the extracted core in the isolation row."
+    }
+
+    # Mismatch and crossings
+    set mismatch [dict get $facts mismatch]
+    set crossings [dict get $facts crossings]
+    lappend sections "## Mismatch and crossings"
+    if {[dict get $mismatch present]} {
+        lappend sections "`make mismatch` runs 30 fixed seeds of the glitch and static-current benches at tt outside CI (`signoff sim signoff/bhira_mux.toml glitch iq --corner tt --samples 30`). The record below comes from its spec/values.csv of [utc [dict get $mismatch date]], simulated on the [dict get $mismatch source]. The commit it ran on is not recorded. Sigma is the sample standard deviation."
+        lappend sections [markdown_table {figure seeds mean sigma worst limit} [dict get $mismatch rows]]
+    } else {
+        lappend sections "No record of `make mismatch` was present in [dict get $mismatch folder] when this datasheet was generated. The figures below are those that the README records for it (section Mismatch and crossings), 30 fixed seeds at tt on the extracted core."
+        lappend sections [markdown_table {figure mean sigma worst limit} [dict get $mismatch rows]]
+    }
+    if {[dict get $crossings present]} {
+        lappend sections "`make crossings` runs the row benches outside CI at the crossings of the specification's ranges (benches/crossings/bhira_mux_crossings.toml). The worst of each row below comes from its spec/values.csv and run logs of [utc [dict get $crossings date]]. The commit it ran on is not recorded. [expr {[dict get $crossings held] ? "Every row held." : "A negative margin marks a row that missed its limit at a crossing."}]"
+        lappend sections [markdown_table {figure worst crossing limit margin source} [dict get $crossings rows]]
+    } else {
+        lappend sections "No record of `make crossings` was present in [dict get $crossings folder] when this datasheet was generated. The figures below are those that the design review records for it (section Crossings), on the extracted core."
+        lappend sections [markdown_table {bench "worst at the crossings" where} [dict get $crossings rows]]
+    }
+
+    # Porting
+    set area [dict get $core area]
+    lappend sections "## Porting"
+    lappend sections "bhira-mux carries the second-generation switch of a tileable 1.75D array module (Tileable ultrasound array modules with multiplexing ASICs, section II.D) from 0.35 um 50 V CMOS to SKY130's 10 V drain-extended devices. The swing is reduced so that the signal plus the gate drive stays within the supply. The source resistors that cut charge injection are kept."
+    lappend sections [markdown_table {change "published design" bhira-mux why} [list \
+        {voltage "+/-20 V supplies, 38 Vpp" "VHV 9 to 10 V, 4 Vpp around 2.5 V, about 4 V of gate drive" "signal plus gate drive must stay under VHV with 5 V gates"} \
+        {"body isolation" "high-voltage DMOS devices" "nfet_g5v0d10v5 in an isolated p-well over deep n-well, body on CS" "back-to-back bodies block either polarity"} \
+        {resistor "high-resistance poly" res_high_po "the kit's high-value poly with corner and mismatch models"} \
+        [list pitch "327 um x 382 um cell" "drawn core of [format %.0f $area] um2 (see Drawn core)" "10 V devices reach 170 ohm with 24 um per device"]]]
+
+    return "[join $sections \n\n]\n"
+}
+
+# Results table of the README, one column a corner
+proc datasheet::readme_table {results spec words} {
+    variable corners
+    set rows {}
+    foreach result $results {
+        if {[dict get $result stretch]} { continue }
+        if {![dict get $result measured]} {
+            lappend rows [list [dict get $result label] [dict get $result limit_text] "not measured" "" "" "see signoff/pending"]
+            continue
+        }
+        set cells {}
+        foreach corner $corners {
+            set entries {}
+            foreach entry [dict get $result entries] {
+                if {[lindex [dict get $entry where] 0] eq $corner} { lappend entries $entry }
+            }
+            set cell ""
+            if {[llength $entries] == 1} {
+                set cell [number [dict get [lindex $entries 0] value]]
+            } elseif {[llength $entries] > 1} {
+                set cell "[number [dict get [worst_entry $entries [dict get $result sense]] value]] worst"
+            }
+            lappend cells $cell
+        }
+        lappend rows [list [dict get $result label] [dict get $result limit_text] {*}$cells [dict get $result source]]
+
+        # CPU time of the scans, printed by their post script
+        if {[dict get $result name] in {scan scan_long}} {
+            set cells {}
+            foreach corner $corners {
+                set cell ""
+                foreach entry [dict get $result entries] {
+                    if {[dict get $entry where] ne $corner} { continue }
+                    set log [file join [run_folder $spec [dict get $result bench] $corner] post.log]
+                    set cell [number [log_figure [read_text $log] cpu_s]]
+                }
+                lappend cells $cell
+            }
+            set label [expr {[dict get $result name] eq "scan" ? "short scan CPU time (s)" : "long scan CPU time (s)"}]
+            lappend rows [list $label "" {*}$cells [dict get $result source]]
+        }
+    }
+    set stretch {}
+    foreach result $results {
+        if {![dict get $result stretch] || ![dict get $result measured]} { continue }
+        set worst [dict get [worst_entry [dict get $result entries] [dict get $result sense]] value]
+        set state [expr {[margin [dict get $result sense] [dict get $result limit] $worst] >= 0 ? "met" : "not met"}]
+        lappend stretch "[dict get $result label] [dict get $result limit_text] is $state ([number $worst] worst)"
+    }
+    set text "Figures of `make test`, $words.\n\n[markdown_table {figure limit tt slow fast source} $rows]"
+    if {[llength $stretch]} {
+        append text "\n\nStretch rows, which gate nothing: [join $stretch {, }]."
+    }
+    return $text
+}
+
+# Rows and checks of the drawn core for the README
+proc datasheet::readme_core_table {core spec} {
+    set table [readme_table [dict get $core results] $spec [dict get $core words]]
+    set rows {}
+    foreach row [dict get $core checks] {
+        lassign $row label limit value
+        lappend rows [list $label $limit $value]
+    }
+    return "The drawn core alone, in its own configuration (`signoff run signoff/bhira_core.toml`). [string map {"Figures of `make test`" "Figures of the same `make test`"} $table]\n\n[markdown_table {check limit result} $rows]"
+}
+
+# Checks of the drawn core other than its rows
+proc datasheet::core_checks {report} {
+    set rows {}
+    foreach {check label limit} {drc "DRC errors" none lvs "LVS against the schematic" match} {
+        if {![dict exists $report checks $check items] || ![llength [dict get $report checks $check items]]} {
+            error "the core's report.json has no $check items"
+        }
+        foreach item [dict get $report checks $check items] {
+            set status [expr {[dict get $item status] eq "pass" ? "met" : "not met ([dict get $item status])"}]
+            lappend rows [list "$label, [dict get $item name]" $limit [dict get $item text] "" "" $status "drawn layout"]
+        }
+    }
+    if {![dict exists $report figures bhira_core.area_um2]} { error "the core's report.json has no bhira_core.area_um2" }
+    set area [dict get $report figures bhira_core.area_um2]
+    lappend rows [list "area (um2)" "" [number $area] "" "" "" "drawn layout"]
+    return [list $rows $area]
+}
+
+# First fenced block of a text
+proc datasheet::first_block {text} {
+    if {![regexp {```\n(.*?)\n```} $text -> block]} { error "no fenced block" }
+    return $block
+}
+
+# Named parameter of the sequencer
+proc datasheet::rtl_parameter {text name} {
+    if {![regexp "parameter\\s+int\\s+$name\\s*=\\s*(\\d+)" $text -> value]} { error "rtl/bhira_sequencer.sv has no parameter $name" }
+    return $value
+}
+
+proc datasheet::run_record {folder pending checkout} {
+    set name [file tail $folder]
+    set report_path [file join $folder report.json]
+    set report [json::json2dict [read_text $report_path "run make test first"]]
+    set results [row_results $folder signoff/$name.toml $pending]
+    set inputs [dict get $report inputs]
+    set changed [changed_inputs [dict get $checkout top] $inputs]
+    if {![llength $changed]} {
+        set words "All [dict size $inputs] inputs that its report.json records match that checkout."
+    } else {
+        set words "[llength $changed] of the [dict size $inputs] inputs that its report.json records differ from that checkout ([join $changed {, }])."
+    }
+    set place [expr {[dict get $checkout top] eq [file normalize [pwd]] ? "" : [dict get $checkout top]}]
+    return [dict create report $report results $results inputs $words verdict [dict get $report verdict] \
+        words [run_words $checkout [file mtime $report_path] $place]]
+}
+
+proc datasheet::main {arguments} {
+    variable generator
+    set options [options $arguments]
+    set run [dict get $options run]
+    foreach name {bhira_mux bhira_core} {
+        if {![file isdirectory [file join $run $name]]} { error "no run folder $run/$name: run make test first" }
+    }
+    set pending [read_text signoff/pending]
+    read_spectrum [dict get $options spectrum]
+
+    # Rows of the make test run
+    puts "datasheet: reading the make test run in $run"
+    set checkout [checkout $run]
+    set mux [run_record [file join $run bhira_mux] $pending $checkout]
+    set core [run_record [file join $run bhira_core] $pending $checkout]
+    lassign [core_checks [dict get $core report]] checks area
+    dict set core checks $checks
+    dict set core area $area
+
+    # Plots from the plot runs
+    puts "datasheet: drawing the plots from [dict get $options plots]"
+    set results [dict get $mux results]
+    set limits [dict create]
+    foreach name {ron vgs isolation} { dict set limits $name [dict get [result_of $results $name] limit] }
+    set plots [draw_plots $options [checkout .] $limits]
+
+    # Records run by hand
+    puts "datasheet: reading the mismatch and crossing records"
+    set readme_path [dict get $options readme]
+    set readme [read_text $readme_path]
+    set mismatch [mismatch_record [dict get $options mismatch] signoff/bhira_mux.toml $readme]
+    set crossings [crossing_record [dict get $options crossings] signoff/bhira_mux.toml [read_text doc/design_review.rst]]
+
+    # Datasheet and the README's table
+    set rtl [read_text rtl/bhira_sequencer.sv]
+    set facts [dict create run $run plots_folder [dict get $options plots] mux $mux core $core plots $plots \
+        mismatch $mismatch crossings $crossings diagram [first_block $readme] \
+        set_cycles [rtl_parameter $rtl SET_CYCLES] rst_cycles [rtl_parameter $rtl RST_CYCLES]]
+    set output [file join [dict get $options doc] datasheet.md]
+    write_text $output [markdown $facts]
+    puts "datasheet: wrote $output"
+    set table [readme_table $results [file join $run bhira_mux spec] [dict get $mux words]]
+    append table "\n\n[readme_core_table $core [file join $run bhira_core spec]]"
+    write_text $readme_path [replace_between $readme \
+        "<!-- results table: generated by $generator (make datasheet) -->" \
+        "<!-- end of the generated results table -->" $table]
+    puts "datasheet: rewrote the results table of $readme_path"
+}
+
+if {[info exists ::argv0] && [file tail [info script]] eq [file tail $::argv0]} {
+    if {[catch {datasheet::main $argv} message]} {
+        puts stderr "make datasheet: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,7 @@
+* The cells of bench isolation
+* bhira_core, extracted by Magic
+.subckt bhira_core XDCR BUS SET RST HON HOFF NBIAS VHV VDD VSS
+.ends bhira_core
+* bhira_bias
+.subckt bhira_bias NBIAS VHV VDD VSS
+.ends bhira_bias
