@@ -162,3 +162,12 @@ Scan line lost its clock and its sequencer
 Two faults of the first scan line deck on the model (run by hand at tt) stopped the switch from turning on at all. The select edges were written in seconds to five digits, so some edge pairs 1 ns apart fell on the same time and ngspice dropped them with a warning. And d_cosim reported no ports, because the include of the sequencer named its compiled model under $ROOT, which signoff expands in its own decks only.
 
 Fix: every PWL time is written in ns to 1 ps, and the model bench writes a copy of the sequencer include with the project's path filled in and fails when the compiled sequencer is missing. With the clock running throughout, a 130 us line had taken 390 s at tt. The clock now runs only in bursts of 30 cycles around each select and deselect, the step may grow to 20 ns between bursts, and the whole 226 us line takes about 60 s at tt.
+
+Small-signal spectrum missed the blocked burst
+----------------------------------------------
+
+The first off-isolation spectrum of the model was an AC analysis with the switch off. It gave 85 to 93 dB at 3.5 MHz (model bench, tt), against 69.8 dB that the isolation row measures on the extracted core with a 4 Vpp burst.
+
+Cause: a blocked burst takes BUS up to 2 V below CS. With its gate held at CS, M2 then conducts between CS and BUS, so CS follows the negative half-waves and couples into the element through M1's drain capacitance. The AC analysis linearises about the idle point, where every channel is off, and sees none of it.
+
+Fix: the spectrum is a transient of 8-cycle 4 Vpp bursts at each frequency, judged by peak-to-peak as in the isolation testbench. The model's channel conducts in either direction, so it reproduces the effect: 69.7 dB at 3.5 MHz against 69.8 dB from the extracted core at tt (model bench and CI run).

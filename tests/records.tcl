@@ -5,24 +5,61 @@ source benches/records/scanline.tcl
 
 set cases tests/cases/records
 
-# Spectrum: least isolation over 1 to 10 MHz and its mode, in both column orders
-foreach {name value frequency mode} {
-    spectrum.txt 75.0 3.5e6 dynamic
-    spectrum_swapped.txt 75.0 3.5e6 static
+# Spectrum frequencies and bus bursts
+set frequencies [spectrum::frequencies]
+set ok [expr {[llength $frequencies] == 17 && [lindex $frequencies 0] == 0.5e6 && [lindex $frequencies end] == 20e6
+    && [lsearch -exact -real $frequencies 1e6] >= 0 && [lsearch -exact -real $frequencies 3.5e6] >= 0 && [lsearch -exact -real $frequencies 10e6] >= 0}]
+report "records spectrum covers 0.5 to 20 MHz with 1, 3.5 and 10 MHz" $ok "got $frequencies"
+lassign [spectrum::bus_wave $frequencies] pairs windows stop
+set levels {}
+foreach {time level} $pairs { lappend levels $level }
+set ok [expr {[llength $windows] == 17 && abs([lindex $windows 0 1] - 2e-6) < 1e-15
+    && abs([lindex $windows 0 2] - 18.3e-6) < 1e-12 && abs([tcl::mathfunc::max {*}$levels] - 4.5) < 1e-4
+    && abs([tcl::mathfunc::min {*}$levels] - 0.5) < 1e-4}]
+report "records spectrum first burst 16 us of 4 Vpp" $ok "got [lindex $windows 0], levels [tcl::mathfunc::min {*}$levels] to [tcl::mathfunc::max {*}$levels]"
+
+# Build spectrum waveform rows: in each window the bus swings 4 Vpp and each element
+# by the given isolation in dB
+proc spectrum_rows {windows isolations} {
+    set rows {}
+    foreach window $windows pair $isolations {
+        lassign $window frequency from to
+        lassign $pair static dynamic
+        set static_swing [expr {4 * pow(10, -$static / 20.0)}]
+        set dynamic_swing [expr {4 * pow(10, -$dynamic / 20.0)}]
+        foreach fraction {0.1 0.3 0.5 0.7} sign {1 -1 1 -1} {
+            set time [expr {$from + $fraction * ($to - $from)}]
+            lappend rows [list $time [expr {2.5 + $sign * $static_swing / 2}] [expr {2.5 + 2 * $sign}] \
+                [expr {2.5 + $sign * $dynamic_swing / 2}] [expr {2.5 + 2 * $sign}]]
+        }
+    }
+    return $rows
+}
+set two_windows {{1e6 0 10e-6} {2e6 20e-6 30e-6}}
+foreach {name isolations value frequency mode} {
+    dynamic_lower {{60 40} {50 70}} 40.0 1e6 dynamic
+    static_lower {{40 60} {70 50}} 40.0 1e6 static
+    later_lower {{60 55} {45 70}} 45.0 2e6 static
 } {
-    set ok [expr {![catch {spectrum::least [spectrum::read_rows $cases/$name] 1e6 10e6} least]
-        && abs([lindex $least 0] - $value) < 1e-9 && abs([lindex $least 1] - $frequency) < 1
-        && [lindex $least 2] eq $mode}]
-    report "records spectrum least $name" $ok "got $least, expected $value dB at $frequency Hz ($mode)"
+    set rows [spectrum::isolation [spectrum_rows $two_windows $isolations] $two_windows]
+    set ok [expr {![catch {spectrum::least $rows 1e6 10e6} least]
+        && abs([lindex $least 0] - $value) < 0.01 && [lindex $least 1] == $frequency && [lindex $least 2] eq $mode}]
+    report "records spectrum least, $name" $ok "got $least, expected $value dB at $frequency Hz ($mode)"
 }
-set ok [expr {![catch {spectrum::least [spectrum::read_rows $cases/spectrum.txt] 0.4e6 30e6} least]
-    && abs([lindex $least 0] - 60.0) < 1e-9}]
-report "records spectrum least over the whole span" $ok "got $least, expected 60 dB"
-foreach name {spectrum_garbled.txt spectrum_shifted.txt no_such_spectrum.txt} {
-    report "records spectrum $name fails" [catch {spectrum::read_rows $cases/$name}] "no error raised"
+set rows [spectrum::isolation [spectrum_rows $two_windows {{60 40} {50 70}}] $two_windows]
+set ok [expr {abs([lindex $rows 0 1] - 60) < 0.01 && abs([lindex $rows 1 2] - 70) < 0.01}]
+report "records spectrum isolation reads 60 and 70 dB" $ok "got $rows"
+report "records spectrum empty span fails" [catch {spectrum::least $rows 11e6 19e6}] "no error raised"
+report "records spectrum window without samples fails" \
+    [catch {spectrum::isolation [spectrum_rows $two_windows {{60 40} {50 70}}] {{3e6 40e-6 50e-6}}}] "no error raised"
+set flat {{0 2.5 2.5 2.5 2.5} {1e-6 2.5 2.5 2.5 2.5}}
+report "records spectrum flat trace fails" [catch {spectrum::isolation $flat {{1e6 0 2e-6}}}] "no error raised"
+set ok [expr {![catch {spectrum::isolation [spectrum::read_waves $cases/spectrum_waves.txt] {{1e6 0 1e-6}}} rows]
+    && abs([lindex $rows 0 1] - 20 * log10(4 / 0.002)) < 1e-6 && abs([lindex $rows 0 2] - 20 * log10(4 / 0.02)) < 1e-6}]
+report "records spectrum waveform file" $ok "got $rows"
+foreach name {spectrum_garbled.txt spectrum_short_line.txt no_such_spectrum.txt} {
+    report "records spectrum $name fails" [catch {spectrum::read_waves $cases/$name}] "no error raised"
 }
-report "records spectrum empty span fails" \
-    [catch {spectrum::least [spectrum::read_rows $cases/spectrum.txt] 11e6 19e6}] "no error raised"
 
 # Scan line schedule: 128 events, edges and clock in time order
 set events [scanline::schedule 16]

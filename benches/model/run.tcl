@@ -184,9 +184,10 @@ if {[catch {
 
     # Run the off-isolation spectrum on the model
     set fitted [list @PRELOAD@ ".control\npre_osdi $osdi\n.endc" @CARD@ $card @MODEL@ $model_name]
-    puts "model: off-isolation spectrum"
+    lassign [spectrum::bus_wave [spectrum::frequencies]] bus_wave windows spectrum_stop
+    puts "model: off-isolation spectrum, [llength $windows] bursts"
     write_deck benches/records/spectrum.sp [file join $dir spectrum.sp] [concat $common $fitted \
-        [list @SPECTRUM@ [file join $dir spectrum.txt]]]
+        [list @PWL@ $bus_wave @STOP@ [format %.4e $spectrum_stop] @WAVES@ [file join $dir spectrum.txt]]]
     set text [simulate [file join $dir spectrum.sp]]
     if {![regexp -line {^spectrum_vgs (\S+) (\S+)\s*$} $text -> static_vgs dynamic_vgs]
             || ![string is double -strict $static_vgs] || ![string is double -strict $dynamic_vgs]} {
@@ -195,7 +196,11 @@ if {[catch {
     if {abs($static_vgs) > 0.5 || abs($dynamic_vgs) > 0.5} {
         error "spectrum.sp: the model is not off at the operating point ($static_vgs V, $dynamic_vgs V)"
     }
-    set spectrum_rows [spectrum::read_rows [file join $dir spectrum.txt]]
+    set spectrum_rows [spectrum::isolation [spectrum::read_waves [file join $dir spectrum.txt]] $windows]
+    foreach row $spectrum_rows {
+        puts [format "model: isolation at %6.3f MHz, static %.2f dB, dynamic %.2f dB" \
+            [expr {[lindex $row 0] / 1e6}] [lindex $row 1] [lindex $row 2]]
+    }
     lassign [spectrum::least $spectrum_rows 1e6 10e6] iso_min iso_frequency iso_mode
     spectrum::write_record $spectrum_rows [file join $dir spectrum.dat] $corner $stamp
 

@@ -11,8 +11,8 @@
 VHV VHV 0 @VHV@
 VDD VDD 0 @VDD@
 
-* bus driven through its source and cable
-VSRC SRC 0 DC 2.5 AC 1
+* 8-cycle 4 Vpp bursts around 2.5 V, one for each frequency, through the bus source and cable
+VSRC SRC 0 PWL(@PWL@)
 XBUSS SRC BUSS 0 bhira_bus
 XBUSD SRC BUSD 0 bhira_bus
 XELS XDCRS 0 bhira_element
@@ -41,10 +41,9 @@ op
 let vgs_static = v(ncores#g) - v(ncores#cs)
 let vgs_dynamic = v(ncored#g) - v(ncored#cs)
 echo "spectrum_vgs $&vgs_static $&vgs_dynamic"
-echo "spectrum: 0.5 to 20 MHz"
-ac lin 391 0.5meg 20meg
-let iso_static = db(v(BUSS)) - db(v(XDCRS))
-let iso_dynamic = db(v(BUSD)) - db(v(XDCRD))
-wrdata @SPECTRUM@ iso_static iso_dynamic
+save v(XDCRS) v(BUSS) v(XDCRD) v(BUSD)
+echo "spectrum: transient to @STOP@ s"
+tran 20n @STOP@
+wrdata @WAVES@ v(XDCRS) v(BUSS) v(XDCRD) v(BUSD)
 .endc
 .end

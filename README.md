@@ -147,7 +147,7 @@ make test
 
 ## Model and sequencer flow
 
-models/bhira_core.va is a Verilog-A model of the drawn core with the port order of the core's subcircuit. Each half's channel follows the held gate-source voltage and the signal level, and the model carries the off-state capacitances, the CS tie and the held gate that the set and reset currents move. The model bench (benches/model/run.tcl) fits its parameters at each corner from transistor runs of the extracted core, runs the model through the same on-resistance sweep, and prints the worst error against the transistors (row model_ron, at most 10 %). It then runs the two long records on the fitted model: the off-isolation spectrum from 0.5 to 20 MHz in static and dynamic off (row model_isolation, the least isolation over 1 to 10 MHz), and a scan line of 128 events with the synthesised sequencer through d_cosim (row model_scanline). models/README.md describes the equations and the fit.
+models/bhira_core.va is a Verilog-A model of the drawn core with the port order of the core's subcircuit. Each half's channel follows the held gate-source voltage and the signal level, and the model carries the off-state capacitances, the CS tie and the held gate that the set and reset currents move. The model bench (benches/model/run.tcl) fits its parameters at each corner from transistor runs of the extracted core, runs the model through the same on-resistance sweep, and prints the worst error against the transistors (row model_ron, at most 10 %). It then runs the two long records on the fitted model: the off-isolation spectrum of 4 Vpp bursts from 0.5 to 20 MHz in static and dynamic off (row model_isolation, the least isolation over 1 to 10 MHz), and a scan line of 128 events with the synthesised sequencer through d_cosim (row model_scanline). models/README.md describes the equations and the fit.
 
 flow/bhira_sequencer.tcl takes the sequencer from its SystemVerilog through the stock OpenROAD-flow-scripts flow on sky130_fd_sc_hd at 50 MHz, repairing both the slow and the fast corner, and then times the routed design at each corner alone with a 5 % derate. The flow synthesises its own netlist, which adds port buffers, so the routed netlist is not the one that the transistor-level benches simulate from `make netlist`.
 

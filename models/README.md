@@ -82,7 +82,7 @@ Model bench on the extracted core, from `make model`:
 
 After the comparison, the model bench runs two records on the model it has just fitted, at every corner.
 
-- The off-isolation spectrum: an AC run from 0.5 to 20 MHz with the bus driven through its 50 ohm source and cable, the element with its probe on XDCR, and the model held off in static mode (HOFF asserted) and in dynamic mode (no pin asserted). It prints `iso_min_db`, the least isolation of both modes over 1 to 10 MHz (row model_isolation, at least 40 dB), and writes `spectrum.dat` in the run folder. `make datasheet` plots it.
+- The off-isolation spectrum: 8-cycle 4 Vpp bursts around 2.5 V at 17 frequencies from 0.5 to 20 MHz, 4 us apart, on the bus through its 50 ohm source and cable, with the element and its probe on XDCR and the model held off in static mode (HOFF asserted) and in dynamic mode (no pin asserted). Each burst's isolation is the bus over the element peak-to-peak, as in the isolation testbench. It prints `iso_min_db`, the least isolation of both modes over 1 to 10 MHz (row model_isolation, at least 40 dB), and writes `spectrum.dat` in the run folder. `make datasheet` plots it.
 - The scan line: 16 blocks of 14 us, alternating static and dynamic mode, each with a blocked transmit, a blocked echo, a select, two transmits and two echoes that pass, and a deselect, 128 events in all. The sequencer is the synthesised netlist through d_cosim behind kit buffers. A passed transmit must reach the element within 3 dB, a passed echo must reach the bus at the level that a 400 ohm switch gives, a blocked one must stay below -40 dB, and a select or deselect must move the element by at most 20 mV. It prints `scanline_errors` (row model_scanline) and writes each event's figure to `scanline_events.txt`.
 
 `make records` (the same as `make model`) collects both records into build/model/records.
