@@ -868,8 +868,14 @@ proc datasheet::results_table {results} {
         if {[dict get $result measured]} {
             set status [dict get $result status]
             if {[dict get $result stretch]} { append status ", stretch" }
+            # Commands with no corner of their own are listed at tt by signoff
+            set where [dict get $result where]
+            switch -- [dict get $result bench] {
+                flow { set where "slow and fast Liberty" }
+                rtl { set where "no corner" }
+            }
             lappend rows [list [dict get $result label] [dict get $result limit_text] [number [dict get $result worst]] \
-                [dict get $result where] [margin_text [dict get $result sense] [dict get $result limit] \
+                $where [margin_text [dict get $result sense] [dict get $result limit] \
                 [dict get $result worst] [dict get $result unit]] $status [dict get $result source]]
         } else {
             lappend rows [list [dict get $result label] [dict get $result limit_text] "not measured" "" "" \
