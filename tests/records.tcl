@@ -1,5 +1,6 @@
 # records.tcl cases
 
+source benches/model/measure.tcl
 source benches/records/spectrum.tcl
 source benches/records/scanline.tcl
 

@@ -29,7 +29,7 @@ proc measure::read_waves {path names} {
             error "$path line $number: [llength $fields] fields, expected [expr {2 * $count}]"
         }
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            if {![string is double -strict $field] || $field != $field || abs($field) > 1e300} {
                 error "$path line $number: unreadable value '$field'"
             }
         }

@@ -48,6 +48,17 @@ proc simulate {deck} {
     return $text
 }
 
+# Run the sweep and both off-state runs on the transistors or the model
+proc core_runs {dir substitutions name probes gate cs} {
+    write_deck benches/model/sweep.sp [file join $dir sweep_$name.sp] [concat $substitutions \
+        [list @PROBES@ $probes @WAVES@ [file join $dir sweep_$name.txt]]]
+    simulate [file join $dir sweep_$name.sp]
+    write_deck benches/model/offstate.sp [file join $dir offstate_$name.sp] [concat $substitutions \
+        [list @GATE@ $gate @CS@ $cs @XDCR_RUN@ [file join $dir ac_xdcr_$name.txt] \
+            @BUS_RUN@ [file join $dir ac_bus_$name.txt]]]
+    measure::offstate_vgs [simulate [file join $dir offstate_$name.sp]] offstate_$name.sp
+}
+
 if {[catch {
     # Read the corner from signoff
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD
@@ -92,14 +103,7 @@ if {[catch {
     set transistor [list @PRELOAD@ "" @NETLIST@ ".include $env(SIGNOFF_NETLIST)" \
         @CORE@ "XCORE XDCR BUS SET RST HON HOFF NBIAS VHV VDD 0 bhira_core"]
     puts "model: transistor runs"
-    write_deck benches/model/sweep.sp [file join $dir sweep_transistor.sp] [concat $common $transistor \
-        [list @PROBES@ "v(xcore.g) v(xcore.cs)" @WAVES@ [file join $dir sweep_transistor.txt]]]
-    simulate [file join $dir sweep_transistor.sp]
-    write_deck benches/model/offstate.sp [file join $dir offstate_transistor.sp] [concat $common $transistor \
-        [list @GATE@ xcore.g @CS@ xcore.cs @XDCR_RUN@ [file join $dir ac_xdcr_transistor.txt] \
-            @BUS_RUN@ [file join $dir ac_bus_transistor.txt]]]
-    set text [simulate [file join $dir offstate_transistor.sp]]
-    measure::offstate_vgs $text offstate_transistor.sp
+    core_runs $dir [concat $common $transistor] transistor "v(xcore.g) v(xcore.cs)" xcore.g xcore.cs
 
     # Measure the transistor runs
     set waves [measure::read_waves [file join $dir sweep_transistor.txt] {xdcr bus g cs}]
@@ -155,14 +159,7 @@ if {[catch {
     set model [list @PRELOAD@ ".control\npre_osdi $osdi\n.endc" @NETLIST@ ".include $card" \
         @CORE@ "NCORE XDCR BUS SET RST HON HOFF NBIAS VHV VDD 0 $model_name"]
     puts "model: model runs"
-    write_deck benches/model/sweep.sp [file join $dir sweep_model.sp] [concat $common $model \
-        [list @PROBES@ "ncore#g ncore#cs" @WAVES@ [file join $dir sweep_model.txt]]]
-    simulate [file join $dir sweep_model.sp]
-    write_deck benches/model/offstate.sp [file join $dir offstate_model.sp] [concat $common $model \
-        [list @GATE@ ncore#g @CS@ ncore#cs @XDCR_RUN@ [file join $dir ac_xdcr_model.txt] \
-            @BUS_RUN@ [file join $dir ac_bus_model.txt]]]
-    set text [simulate [file join $dir offstate_model.sp]]
-    measure::offstate_vgs $text offstate_model.sp
+    core_runs $dir [concat $common $model] model "ncore#g ncore#cs" ncore#g ncore#cs
 
     # Compare
     set model_samples [measure::sweep [measure::read_waves [file join $dir sweep_model.txt] {xdcr bus g cs}]]

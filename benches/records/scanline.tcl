@@ -24,11 +24,6 @@ namespace eval scanline {
     }
 }
 
-# Accept a finite number only
-proc scanline::finite {value} {
-    expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}
-}
-
 # List the events of a scan line: kind, time, mode, expectation
 proc scanline::schedule {blocks} {
     variable block_s
@@ -110,26 +105,8 @@ proc scanline::sources {events} {
 # Read wrdata columns time, v(XDCR), v(BUS)
 proc scanline::read_waves {path} {
     if {![file readable $path]} { error "no waveform file $path" }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set times {}
-    set element {}
-    set bus {}
-    foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} continue
-        if {[llength $fields] != 4} { error "$path: unreadable line: $line" }
-        lassign $fields time xdcr time_again bus_value
-        foreach value [list $time $xdcr $bus_value] {
-            if {![finite $value]} { error "$path: unreadable line: $line" }
-        }
-        lappend times $time
-        lappend element $xdcr
-        lappend bus $bus_value
-    }
-    if {[llength $times] < 2} { error "$path holds no waveform" }
-    return [list $times $element $bus]
+    set waves [measure::read_waves $path {xdcr bus}]
+    return [list [dict get $waves time] [dict get $waves xdcr] [dict get $waves bus]]
 }
 
 # Return peak-to-peak and the value at the start of a window

@@ -7,11 +7,6 @@ namespace eval spectrum {
     variable first_s 2e-6
 }
 
-# Accept a finite number only
-proc spectrum::finite {value} {
-    expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}
-}
-
 # List the burst frequencies over 0.5 to 20 MHz, in Hz
 proc spectrum::frequencies {} {
     lmap megahertz {0.5 0.75 1 1.5 2 2.5 3 3.5 4 5 6 7 8 10 12.5 15 20} { expr {$megahertz * 1e6} }
@@ -42,24 +37,15 @@ proc spectrum::bus_wave {frequencies} {
     return [list $pairs $windows $start]
 }
 
-# Read wrdata columns: time and v(XDCRS), v(BUSS), v(XDCRD), v(BUSD), each after its time
+# Read wrdata columns: time and v(XDCRS), v(BUSS), v(XDCRD), v(BUSD)
 proc spectrum::read_waves {path} {
     if {![file readable $path]} { error "no spectrum waveform $path" }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set rows {}
-    foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} continue
-        if {[llength $fields] != 8} { error "$path: unreadable line: $line" }
-        foreach value $fields {
-            if {![finite $value]} { error "$path: unreadable line: $line" }
-        }
-        lappend rows [list [lindex $fields 0] [lindex $fields 1] [lindex $fields 3] [lindex $fields 5] [lindex $fields 7]]
+    set waves [measure::read_waves $path {static_element static_bus dynamic_element dynamic_bus}]
+    lmap time [dict get $waves time] static_element [dict get $waves static_element] \
+        static_bus [dict get $waves static_bus] dynamic_element [dict get $waves dynamic_element] \
+        dynamic_bus [dict get $waves dynamic_bus] {
+        list $time $static_element $static_bus $dynamic_element $dynamic_bus
     }
-    if {[llength $rows] < 2} { error "$path holds no waveform" }
-    return $rows
 }
 
 # Take the isolation of each burst in both modes: bus over element peak-to-peak, in dB
