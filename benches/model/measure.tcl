@@ -10,29 +10,39 @@ namespace eval measure {
     variable test_current 100e-6
 }
 
-# Read an ngspice wrdata file into a dict of time and value columns
-# Every vector in the file carries its own copy of the scale, so the file has
-# 2 x count columns for count real vectors.
-proc measure::read_waves {path names} {
-    set count [llength $names]
+# Read the numeric lines of an ngspice wrdata file, each with the given field count
+proc measure::read_lines {path width} {
     set handle [open $path]
     set text [read $handle]
     close $handle
-    set times {}
-    for {set k 0} {$k < $count} {incr k} { set column($k) {} }
+    set lines {}
     set number 0
     foreach line [split $text \n] {
         incr number
         if {[string trim $line] eq "" || [string index $line 0] eq "#"} { continue }
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2 * $count} {
-            error "$path line $number: [llength $fields] fields, expected [expr {2 * $count}]"
+        if {[llength $fields] != $width} {
+            error "$path line $number: [llength $fields] fields, expected $width"
         }
         foreach field $fields {
             if {![string is double -strict $field] || $field != $field || abs($field) > 1e300} {
                 error "$path line $number: unreadable value '$field'"
             }
         }
+        lappend lines [list $number $fields]
+    }
+    return $lines
+}
+
+# Read an ngspice wrdata file into a dict of time and value columns
+# Every vector in the file carries its own copy of the scale, so the file has
+# 2 x count columns for count real vectors.
+proc measure::read_waves {path names} {
+    set count [llength $names]
+    set times {}
+    for {set k 0} {$k < $count} {incr k} { set column($k) {} }
+    foreach line [read_lines $path [expr {2 * $count}]] {
+        lassign $line number fields
         set time [lindex $fields 0]
         if {[llength $times] && $time < [lindex $times end]} {
             error "$path line $number: time runs backwards"
@@ -56,23 +66,9 @@ proc measure::read_waves {path names} {
 # Each row is {frequency {re im} {re im} ...}; the scale is written without its
 # imaginary part, so each vector takes three columns.
 proc measure::read_complex {path count} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     set rows {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} { continue }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 3 * $count} {
-            error "$path line $number: [llength $fields] fields, expected [expr {3 * $count}]"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                error "$path line $number: unreadable value '$field'"
-            }
-        }
+    foreach line [read_lines $path [expr {3 * $count}]] {
+        set fields [lindex $line 1]
         set row [list [lindex $fields 0]]
         for {set k 0} {$k < $count} {incr k} {
             lappend row [lrange $fields [expr {3 * $k + 1}] [expr {3 * $k + 2}]]
