@@ -833,6 +833,12 @@ proc datasheet::draw_plots {options checkout limits} {
             list [expr {[lindex $point 0] / 1e6}] [lindex $point 1]
         }]
         dict set iso $corner [interpolate $points 3.5e6]
+        foreach point $points {
+            lassign $point frequency value
+            if {![info exists lowest] || $value < [lindex $lowest 0]} {
+                set lowest [list $value $frequency $corner]
+            }
+        }
     }
     set placeholder [dict get $spectrum placeholder]
     set caption "Model record $path, from the model bench"
@@ -841,7 +847,7 @@ proc datasheet::draw_plots {options checkout limits} {
         set caption "Placeholder file $path"
         set words "made up to develop the datasheet, not a result"
     }
-    dict set facts spectrum [dict create path $path words $words placeholder $placeholder iso $iso]
+    dict set facts spectrum [dict create path $path words $words placeholder $placeholder iso $iso lowest $lowest]
     plot doc/plots/isolation_spectrum.gp [file join $doc isolation_spectrum.png] [dict create work $work \
         heading "Off-isolation spectrum, 4 Vpp on the bus (model)" caption $caption made $words] \
         [dict create limit [dict get $limits isolation] placeholder $placeholder] $path
@@ -1023,7 +1029,7 @@ proc datasheet::markdown {facts} {
         lappend sections "The off-isolation spectrum is the model's long record, which the model bench writes at every corner of `make test` (and `make records` into build/model/records/spectrum.dat). That record did not exist when this datasheet was generated, so the plot was drawn from the made-up placeholder file [dict get $spectrum path] and shows no result. The isolation row above is the figure of the extracted core at 3.5 MHz."
     } else {
         set iso [dict get $spectrum iso]
-        lappend sections "Off-isolation from the bus to the element over 0.5 to 20 MHz, from the model's long record ([dict get $spectrum words], [dict get $spectrum path]). At 3.5 MHz the model gives [range_text [dict values $iso] dB] over the corners, against [number [dict get [result_of $results isolation] worst]] dB worst from the extracted core in the isolation row."
+        lappend sections "Off-isolation from the bus to the element over 0.5 to 20 MHz, from the model's long record ([dict get $spectrum words], [dict get $spectrum path]). Each point is an 8-cycle 4 Vpp burst, judged by peak-to-peak as in the isolation row. At 3.5 MHz the model gives [range_text [dict values $iso] dB] over the corners, against [number [dict get [result_of $results isolation] worst]] dB worst from the extracted core in the isolation row. The lowest point of the record is [number [lindex [dict get $spectrum lowest] 0]] dB at [number [expr {[lindex [dict get $spectrum lowest] 1] / 1e6}]] MHz ([lindex [dict get $spectrum lowest] 2])."
     }
 
     # Mismatch and crossings
