@@ -65,7 +65,7 @@ The bench then runs the model through the same sweep and AC runs. It prints `ron
 
 ## Results
 
-Model bench on the extracted core, from `make model`:
+Model bench on the extracted core, in the CI run of `make test` on 2026-12-22. `make model` in a fresh clone gave the same figures.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -77,6 +77,8 @@ Model bench on the extracted core, from `make model`:
 | `c_cs_ff` | 161 | 162 | 141 |
 | `c_tie_ff` | 522 | 588 | 459 |
 | `offstate_error_db` | 0.36 | 0.82 | 0.44 |
+| `iso_min_db`, least isolation over 1 to 10 MHz | 67.77 | 68.26 | 68.14 |
+| `scanline_errors`, of 128 events | 0 | 0 | 0 |
 
 ## Long records
 
