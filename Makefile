@@ -177,7 +177,7 @@ datasheet: core-png
 	  done; \
 	fi
 	@test -f $(SPECTRUM) || { echo "make datasheet: no $(SPECTRUM); the off-isolation spectrum is the model's long record, written by make records" >&2; exit 1; }
-	signoff sim $(PLOT_CONFIG) ron_levels edges vgs_burst --corner tt,slow,fast --samples 0 -j $(PLOT_JOBS) --out $(PLOT_RUNS)/corners
+	signoff sim $(PLOT_CONFIG) ron_levels --corner tt,slow,fast --samples 0 -j $(PLOT_JOBS) --out $(PLOT_RUNS)/corners
 	signoff sim $(PLOT_CONFIG) hold_off --corner tt,slow,fast --at temp=70 --samples 0 -j $(PLOT_JOBS) --out $(PLOT_RUNS)/hot
 	tclsh doc/datasheet.tcl --run $(DATASHEET_RUN) --plots $(PLOT_RUNS) --spectrum $(SPECTRUM)
 

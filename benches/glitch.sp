@@ -245,5 +245,10 @@ let peak = max(on_worst, off_worst)
 echo "on_mv = $&on_worst"
 echo "off_mv = $&off_worst"
 echo "peak_mv = $&peak"
+
+* keep the element waveform for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata glitch.dat v(XDCR)
 .endc
 .end

@@ -31,7 +31,7 @@ XCORE XDCR BUS SET RST HON HOFF NBIAS VHV VDD 0 bhira_core
 
 .control
 set num_threads=1
-save v(xcore.g) v(xcore.gb) v(xcore.d) v(xcore.cs) v(XDCR)
+save v(xcore.g) v(xcore.gb) v(xcore.d) v(xcore.cs) v(XDCR) v(BUS)
 echo "vgs: transient to 21 us"
 tran 1n 21u
 let vgs = v(xcore.g) - v(xcore.cs)
@@ -71,5 +71,10 @@ echo "d_cs_v = $&d_peak"
 echo "g_d_v = $&gd_peak"
 echo "island_v = $&island"
 echo "max_v = $&g_peak"
+
+* keep the gate-source waveform for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata vgs.dat vgs v(BUS)
 .endc
 .end

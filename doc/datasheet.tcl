@@ -276,9 +276,9 @@ proc datasheet::interpolate {rows t} {
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
-# Samples around an edge, against the level a lead time before it
-proc datasheet::edge_window {rows edge before after lead} {
-    set base [interpolate $rows [expr {$edge - $lead}]]
+# Samples around an edge, against the level a short time before it
+proc datasheet::edge_window {rows edge before after early} {
+    set base [interpolate $rows [expr {$edge - $early}]]
     set window {}
     foreach row $rows {
         set t [lindex $row 0]
@@ -723,10 +723,15 @@ proc datasheet::run_caption {bench {conditions ""}} {
     return "Plot run of make datasheet, benches/plots/$bench.sp through benches/plots/bhira_mux_plots.toml at tt, slow and fast$conditions"
 }
 
+proc datasheet::row_caption {bench} {
+    return "Row run of make test, benches/$bench.sp through signoff/bhira_mux.toml at tt, slow and fast"
+}
+
 # Plot data from the plot runs, and the PNGs
 proc datasheet::draw_plots {options checkout limits} {
     variable corners
     set base [dict get $options plots]
+    set rows_base [file join [dict get $options run] bhira_mux]
     set work [dict get $options work]
     set doc [dict get $options doc]
     file mkdir $work
@@ -756,19 +761,21 @@ proc datasheet::draw_plots {options checkout limits} {
         caption [run_caption ron_levels] made [dict get $info words]] {} \
         "the plot runs in [file join $base corners]"
 
-    # Element voltage at the edges
-    set info [plot_runs [file join $base corners] edges $checkout]
+    # Element voltage at the edges, from the glitch row's runs
+    # The glitch bench's first four edges are static off and on, then dynamic off and on.
+    set info [plot_runs $rows_base glitch $checkout]
     set worst [dict create value 0]
     foreach corner $corners {
         set run [dict get $info runs $corner]
-        set rows [read_columns [read_text [file join $run edges.dat]] {time v(xdcr)}]
+        set rows [read_columns [read_text [file join $run glitch.dat]] {time v(xdcr)}]
         set log [read_text [file join $run run.log]]
         foreach {edge seconds} {static_off 4 static_on 10 dynamic_off 16 dynamic_on 20} {
             set window [edge_window $rows [expr {$seconds * 1e-6}] 0.2e-6 2.5e-6 5e-9]
             write_rows [file join $work edges_${corner}_$edge.dat] [lmap sample $window {
                 list [expr {[lindex $sample 0] * 1e9}] [expr {[lindex $sample 1] * 1e3}]
             }]
-            set peak [log_figure $log edge_${seconds}us_mv]
+            lassign [split $edge _] mode direction
+            set peak [log_figure $log ${direction}_${mode}_mv]
             if {$peak > [dict get $worst value]} { set worst [dict create value $peak corner $corner edge $edge] }
         }
     }
@@ -776,20 +783,20 @@ proc datasheet::draw_plots {options checkout limits} {
     dict set facts edges $info
     plot doc/plots/edges.gp [file join $doc edges.png] [dict create work $work \
         heading "Element voltage at the select edges, bus idle ([dict get $info source])" \
-        caption [run_caption edges] made [dict get $info words]] {} \
-        "the plot runs in [file join $base corners]"
+        caption [row_caption glitch] made [dict get $info words]] {} \
+        "the glitch runs in [file join $rows_base spec glitch]"
 
-    # Gate-source voltage during a burst
-    set info [plot_runs [file join $base corners] vgs_burst $checkout]
+    # Gate-source voltage during a burst, from the vgs row's runs
+    set info [plot_runs $rows_base vgs $checkout]
     set worst [dict create value 0]
     foreach corner $corners {
         set run [dict get $info runs $corner]
-        set rows [read_columns [read_text [file join $run vgs_burst.dat]] {time vgs v(bus)}]
+        set rows [read_columns [read_text [file join $run vgs.dat]] {time vgs v(bus)}]
         set log [read_text [file join $run run.log]]
-        foreach {mode select} {static 2e-6 dynamic 8e-6} {
+        foreach {mode select} {static 2e-6 dynamic 14e-6} {
             write_rows [file join $work vgs_${corner}_$mode.dat] \
                 [slice $rows [expr {$select - 0.1e-6}] [expr {$select + 2.6e-6}] $select 1e6]
-            set peak [log_figure $log ${mode}_peak_v]
+            set peak [log_figure $log g_${mode}_v]
             if {$peak > [dict get $worst value]} { set worst [dict create value $peak corner $corner mode $mode] }
         }
     }
@@ -797,8 +804,8 @@ proc datasheet::draw_plots {options checkout limits} {
     dict set facts vgs $info
     plot doc/plots/vgs_burst.gp [file join $doc vgs_burst.png] [dict create work $work \
         heading "Switch gate-source voltage during a 4 Vpp burst ([dict get $info source])" \
-        caption [run_caption vgs_burst] made [dict get $info words]] [dict create limit [dict get $limits vgs]] \
-        "the plot runs in [file join $base corners]"
+        caption [row_caption vgs] made [dict get $info words]] [dict create limit [dict get $limits vgs]] \
+        "the vgs runs in [file join $rows_base spec vgs]"
 
     # Latch in dynamic off at 70 C
     set info [plot_runs [file join $base hot] hold_off $checkout]
@@ -1014,16 +1021,16 @@ proc datasheet::markdown {facts} {
     set vgs [dict get $plots vgs]
     set spectrum [dict get $plots spectrum]
     lappend sections "### Curves"
-    lappend sections "Each curve comes from a short plot run of `make datasheet` at tt, slow and fast, with the core extracted from the drawn layout as in the rows above. The decks are in benches/plots/ and run through their own configuration, benches/plots/bhira_mux_plots.toml, which includes the specification's corners."
+    lappend sections "The element voltage at the edges and the gate-source voltage during a burst are the waveforms of the glitch and vgs rows in the `make test` run above. The on-resistance and hold curves come from short plot runs of `make datasheet` at tt, slow and fast, with the core extracted from the drawn layout as in the rows. Their decks are in benches/plots/ and run through their own configuration, benches/plots/bhira_mux_plots.toml, which includes the specification's corners."
     set worst [dict get $ron worst]
     lappend sections "!\[On-resistance against bus level\](ron_levels.png)"
     lappend sections "On-resistance against the bus level in static mode (solid) and dynamic mode (dashed). Each mode is selected with the bus idle at 2.5 V, and the bus is then stepped from 0.5 to 4.5 V in 0.25 V steps of 4 us. The highest is [number [dict get $worst value]] ohm at [number [dict get $worst level]] V in [dict get $worst mode] mode at [dict get $worst corner]. Plot run benches/plots/ron_levels.sp ([dict get $ron source]), [dict get $ron words]."
     set worst [dict get $edges worst]
     lappend sections "!\[Element voltage at the select edges\](edges.png)"
-    lappend sections "Element voltage at the four select edges with the bus idle, against its level 5 ns before the edge. The largest excursion is [number [dict get $worst value]] mV ([string map {static_ {static } dynamic_ {dynamic } on turn-on off turn-off} [dict get $worst edge]], [dict get $worst corner]). Plot run benches/plots/edges.sp ([dict get $edges source]), [dict get $edges words]."
+    lappend sections "Element voltage at the four select edges with the bus idle, against its level 5 ns before the edge. The largest excursion is [number [dict get $worst value]] mV ([string map {static_ {static } dynamic_ {dynamic } on turn-on off turn-off} [dict get $worst edge]], [dict get $worst corner]). Waveform of the glitch row's runs, benches/glitch.sp ([dict get $edges source]), [dict get $edges words]."
     set worst [dict get $vgs worst]
     lappend sections "!\[Switch gate-source voltage during a burst\](vgs_burst.png)"
-    lappend sections "Switch gate-source voltage while a 4 Vpp burst at 3.5 MHz passes, 200 ns after a static and a dynamic select. The peak is [number [dict get $worst value]] V ([dict get $worst mode] mode, [dict get $worst corner]). Plot run benches/plots/vgs_burst.sp ([dict get $vgs source]), [dict get $vgs words]."
+    lappend sections "Switch gate-source voltage while a 4 Vpp burst at 3.5 MHz passes, 200 ns after a static and a dynamic select. The peak is [number [dict get $worst value]] V ([dict get $worst mode] mode, [dict get $worst corner]), over both bursts of each mode in the row's run. Waveform of the vgs row's runs, benches/vgs.sp ([dict get $vgs source]), [dict get $vgs words]."
     lappend sections "!\[Off-isolation spectrum\](isolation_spectrum.png)"
     if {[dict get $spectrum placeholder]} {
         lappend sections "The off-isolation spectrum is the model's long record, which the model bench writes at every corner of `make test` (and `make records` into build/model/records/spectrum.dat). That record did not exist when this datasheet was generated, so the plot was drawn from the made-up placeholder file [dict get $spectrum path] and shows no result. The isolation row above is the figure of the extracted core at 3.5 MHz."

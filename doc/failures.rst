@@ -171,3 +171,12 @@ The first off-isolation spectrum of the model was an AC analysis with the switch
 Cause: a blocked burst takes BUS up to 2 V below CS. With its gate held at CS, M2 then conducts between CS and BUS, so CS follows the negative half-waves and couples into the element through M1's drain capacitance. The AC analysis linearises about the idle point, where every channel is off, and sees none of it.
 
 Fix: the spectrum is a transient of 8-cycle 4 Vpp bursts at each frequency, judged by peak-to-peak as in the isolation testbench. The model's channel conducts in either direction, so it reproduces the effect: 69.7 dB at 3.5 MHz against 69.8 dB from the extracted core at tt (model bench and CI run).
+
+Off state in dynamic mode held GB longer than planned
+-----------------------------------------------------
+
+The review of the first cut (schematic) found GB below 1 V within about 100 us at 70 C after a dynamic deselect. The datasheet's plot run hold_off on the extracted core gave 1.0 to 1.3 V after 100 us and 0.9 to 1.2 V after 200 us, and only the fast corner fell below 1 V (after 105 us).
+
+Cause: not traced to one element. The extraction adds the wiring and well capacitance on GB and the island, against which the same leakage discharges more slowly.
+
+Fix: no circuit change, because the off state rests on G holding no charge, not on GB. G stayed within 15 uV of CS and a blocked burst lifted it at most 0.31 V, and the isolation rows hold at every corner. The README and the datasheet now give the extracted figures in place of the first cut's.
