@@ -177,6 +177,6 @@ Off state in dynamic mode held GB longer than planned
 
 The review of the first cut (schematic) found GB below 1 V within about 100 us at 70 C after a dynamic deselect. The datasheet's plot run hold_off on the extracted core gave 1.0 to 1.3 V after 100 us and 0.9 to 1.2 V after 200 us, and only the fast corner fell below 1 V (after 105 us).
 
-Cause: not traced to one element. The extraction adds the wiring and well capacitance on GB and the island, against which the same leakage discharges more slowly.
+Cause: not traced. The extracted core differs from the schematic in the wiring and well capacitance of the island, which is the likely difference, but no run has separated it.
 
 Fix: no circuit change, because the off state rests on G holding no charge, not on GB. G stayed within 15 uV of CS and a blocked burst lifted it at most 0.31 V, and the isolation rows hold at every corner. The README and the datasheet now give the extracted figures in place of the first cut's.
