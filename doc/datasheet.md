@@ -35,7 +35,7 @@ MODE chooses how each state is held.
 
 The hold currents are those of the push and pull design bench at tt on the schematic driver (design review, section Design benches). HON and HOFF drop the cycle before an opposite pulse.
 
-The plot run benches/plots/hold_off.sp (extracted core, schematic bias) holds the switch off in dynamic mode at 70 C for 200 us. It was made 2026-12-22 02:26 UTC on commit 087a7c1, whose tree was clean. GB stood 1.01 to 1.286 V above CS 100 us after the deselect and 0.8886 to 1.157 V after 200 us. It fell below 1 V after 105 us at fast, and stayed above 1 V for the whole 200 us at tt and slow. G stayed within 14.67 uV of CS, and a blocked 4 Vpp burst 200 us after the deselect lifted it at most 0.3118 V above CS. The review of the first cut found GB below 1 V within about 100 us on the schematic. On the extracted core GB decays more slowly, which leaves MN1 further on.
+The plot run benches/plots/hold_off.sp (extracted core, schematic bias) holds the switch off in dynamic mode at 70 C for 200 us. It was made 2026-12-22 02:54 UTC on commit e640521, whose tree was clean. GB stood 1.01 to 1.286 V above CS 100 us after the deselect and 0.8886 to 1.157 V after 200 us. It fell below 1 V after 105 us at fast, and stayed above 1 V for the whole 200 us at tt and slow. G stayed within 14.67 uV of CS, and a blocked 4 Vpp burst 200 us after the deselect lifted it at most 0.3118 V above CS. The review of the first cut found GB below 1 V within about 100 us on the schematic. On the extracted core GB decays more slowly, which leaves MN1 further on.
 
 ![GB and G in dynamic off at 70 C](hold_off.png)
 
@@ -72,7 +72,7 @@ HON and HOFF follow a change of MODE on the edge after it is sampled. If SEL ret
 
 ## Results
 
-The figures below come from `signoff run signoff/bhira_mux.toml` in `make test`, made 2026-12-22 02:24 UTC on commit 087a7c1, whose tree was clean. All 25 inputs that its report.json records match that checkout. Its verdict was SIGNOFF PASS.
+The figures below come from `signoff run signoff/bhira_mux.toml` in `make test`, made 2026-12-22 02:53 UTC on commit e640521, whose tree was clean. All 26 inputs that its report.json records match that checkout. Its verdict was SIGNOFF PASS.
 
 The source column names the netlist of each figure, as read from the netlists of its runs. In every bench that holds the core, the core is the Magic extraction of the drawn layout (capacitance only). The bias reference and the kit's pin buffers stay schematics, which is why signoff reports these rows as met on the schematic. The margin is the distance from the worst value to the limit, with its share of the limit. A stretch row gates nothing.
 
@@ -107,7 +107,7 @@ The source column names the netlist of each figure, as read from the netlists of
 
 ### Drawn core
 
-The drawn core is judged alone, with the bias schematic and kit-cell pin drivers around it, by `signoff run signoff/bhira_core.toml` in `make test`, made 2026-12-22 02:11 UTC on commit 087a7c1, whose tree was clean. All 9 inputs that its report.json records match that checkout. Its verdict was SIGNOFF PASS.
+The drawn core is judged alone, with the bias schematic and kit-cell pin drivers around it, by `signoff run signoff/bhira_core.toml` in `make test`, made 2026-12-22 02:39 UTC on commit e640521, whose tree was clean. All 10 inputs that its report.json records match that checkout. Its verdict was SIGNOFF PASS.
 
 | figure | limit | worst | where | margin | status | source |
 |---|---|---|---|---|---|---|
@@ -122,23 +122,23 @@ The picture is rendered by `make core-png` from build/layout/bhira_core.gds.
 
 ### Curves
 
-Each curve comes from a short plot run of `make datasheet` at tt, slow and fast, with the core extracted from the drawn layout as in the rows above. The decks are in benches/plots/ and run through their own configuration, benches/plots/bhira_mux_plots.toml, which includes the specification's corners.
+The element voltage at the edges and the gate-source voltage during a burst are the waveforms of the glitch and vgs rows in the `make test` run above. The on-resistance and hold curves come from short plot runs of `make datasheet` at tt, slow and fast, with the core extracted from the drawn layout as in the rows. Their decks are in benches/plots/ and run through their own configuration, benches/plots/bhira_mux_plots.toml, which includes the specification's corners.
 
 ![On-resistance against bus level](ron_levels.png)
 
-On-resistance against the bus level in static mode (solid) and dynamic mode (dashed). Each mode is selected with the bus idle at 2.5 V, and the bus is then stepped from 0.5 to 4.5 V in 0.25 V steps of 4 us. The highest is 187 ohm at 4.5 V in dynamic mode at fast. Plot run benches/plots/ron_levels.sp (extracted core, schematic bias), made 2026-12-22 02:25 UTC on commit 087a7c1, whose tree was clean.
+On-resistance against the bus level in static mode (solid) and dynamic mode (dashed). Each mode is selected with the bus idle at 2.5 V, and the bus is then stepped from 0.5 to 4.5 V in 0.25 V steps of 4 us. The highest is 187 ohm at 4.5 V in dynamic mode at fast. Plot run benches/plots/ron_levels.sp (extracted core, schematic bias), made 2026-12-22 02:53 UTC on commit e640521, whose tree was clean.
 
 ![Element voltage at the select edges](edges.png)
 
-Element voltage at the four select edges with the bus idle, against its level 5 ns before the edge. The largest excursion is 1.576 mV (static turn-on, fast). Plot run benches/plots/edges.sp (extracted core, schematic bias), made 2026-12-22 02:25 UTC on commit 087a7c1, whose tree was clean.
+Element voltage at the four select edges with the bus idle, against its level 5 ns before the edge. The largest excursion is 1.576 mV (static turn-on, fast). Waveform of the glitch row's runs, benches/glitch.sp (extracted core, schematic bias), made 2026-12-22 02:41 UTC on commit e640521, whose tree was clean.
 
 ![Switch gate-source voltage during a burst](vgs_burst.png)
 
-Switch gate-source voltage while a 4 Vpp burst at 3.5 MHz passes, 200 ns after a static and a dynamic select. The peak is 3.876 V (static mode, fast). Plot run benches/plots/vgs_burst.sp (extracted core, schematic bias), made 2026-12-22 02:26 UTC on commit 087a7c1, whose tree was clean.
+Switch gate-source voltage while a 4 Vpp burst at 3.5 MHz passes, 200 ns after a static and a dynamic select. The peak is 3.876 V (static mode, fast), over both bursts of each mode in the row's run. Waveform of the vgs row's runs, benches/vgs.sp (extracted core, schematic bias), made 2026-12-22 02:42 UTC on commit e640521, whose tree was clean.
 
 ![Off-isolation spectrum](isolation_spectrum.png)
 
-Off-isolation from the bus to the element over 0.5 to 20 MHz, from the model's long record (written 2026-12-22 02:24 UTC, build/datasheet/spectrum.dat). Each point is an 8-cycle 4 Vpp burst, judged by peak-to-peak as in the isolation row. At 3.5 MHz the model gives 69.59 to 70.03 dB over the corners, against 69.22 dB worst from the extracted core in the isolation row. The lowest point of the record is 40.99 dB at 0.5 MHz (fast).
+Off-isolation from the bus to the element over 0.5 to 20 MHz, from the model's long record (written 2026-12-22 02:53 UTC, build/datasheet/spectrum.dat). Each point is an 8-cycle 4 Vpp burst, judged by peak-to-peak as in the isolation row. At 3.5 MHz the model gives 69.59 to 70.03 dB over the corners, against 69.22 dB worst from the extracted core in the isolation row. The lowest point of the record is 40.99 dB at 0.5 MHz (fast).
 
 ## Mismatch and crossings
 
