@@ -49,6 +49,7 @@ source tests/flow.tcl
 source tests/datasheet.tcl
 source tests/model_fit.tcl
 source tests/records.tcl
+source tests/cosim_path.tcl
 
 puts ""
 puts "$passed passed, $failed failed"

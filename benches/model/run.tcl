@@ -202,17 +202,7 @@ if {[catch {
     spectrum::write_record $spectrum_rows [file join $dir spectrum.dat] $corner $stamp
 
     # Run the scan line on the model with the co-simulated sequencer
-    # The sequencer's include names its compiled model under $ROOT, which only
-    # signoff's own decks expand, so a copy with the path filled in is used.
-    set handle [open benches/common/seq_cosim.spice]
-    set sequencer [string map [list {$ROOT} $root] [read $handle]]
-    close $handle
-    set handle [open [file join $dir seq_cosim.spice] w]
-    puts -nonewline $handle $sequencer
-    close $handle
-    if {![file exists [file join $root build/rtl/bhira_sequencer_cosim.vvp]]} {
-        error "no build/rtl/bhira_sequencer_cosim.vvp; build it with make cosim"
-    }
+    scanline::write_sequencer $root [file join $dir seq_cosim.spice]
     set events [scanline::schedule 16]
     lassign [scanline::pin_waves $events $env(SIGNOFF_VDD)] select_wave mode_wave clock_wave
     lassign [scanline::sources $events] transmits echoes

@@ -24,6 +24,30 @@ namespace eval scanline {
     }
 }
 
+# Write the sequencer's d_cosim include into a run folder
+# ngspice lowercases every .model line, so an absolute sim_args path breaks in a checkout
+# whose path holds a capital letter. The path is written relative to the project root,
+# from which every model deck runs, and it holds lower-case letters only.
+proc scanline::write_sequencer {root path} {
+    set model build/rtl/bhira_sequencer_cosim.vvp
+    if {[file normalize [pwd]] ne [file normalize $root]} {
+        error "the sequencer include must be written from the project root, not [pwd]"
+    }
+    if {![file exists [file join $root $model]]} {
+        error "no $model; build it with make cosim"
+    }
+    set handle [open [file join $root benches/common/seq_cosim.spice]]
+    set text [read $handle]
+    close $handle
+    if {[string first {$ROOT/build/rtl/} $text] < 0} {
+        error "benches/common/seq_cosim.spice names no \$ROOT/build/rtl/ model"
+    }
+    set text [string map [list {$ROOT/build/rtl/} build/rtl/] $text]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
 # List the events of a scan line: kind, time, mode, expectation
 proc scanline::schedule {blocks} {
     variable block_s
