@@ -53,7 +53,7 @@ foreach ramp 1e-6 100e-6
     alterparam tr = $ramp
     alterparam vdd_first = $first
     reset
-    save @m.xdut.xbias.xmb.msky130_fd_pr__nfet_01v8[id] v(xdut.xcore.g) v(xdut.xcore.cs) v(xdut.rst)
+    save v(xdut.xbias.rs) v(xdut.xcore.g) v(xdut.xcore.cs) v(xdut.rst)
     let t_up = 2e-6 + 2 * $ramp
     let t_end = t_up + 19.5e-6
     let t_off = t_up + 21.5e-6
@@ -73,7 +73,9 @@ foreach ramp 1e-6 100e-6
     end
 
     * settle after both supplies are up, and the gate after the release
-    let ibias = @m.xdut.xbias.xmb.msky130_fd_pr__nfet_01v8[id]
+    * Read the MB current as its drop across R_S, because the extracted bias keeps its net
+    * names but renumbers its devices.
+    let ibias = v(xdut.xbias.rs)
     let vgs = v(xdut.xcore.g) - v(xdut.xcore.cs)
     meas tran ifinal find ibias at=$&t_end
     meas tran imax max ibias from=$&t_up to=$&t_end
@@ -92,7 +94,7 @@ foreach ramp 1e-6 100e-6
       let settle = 0
     end
     meas tran vgs_end find vgs at=$&t_off
-    echo "ramp $ramp s, VDD first $first: settle $&settle us, bias $&ifinal A, reset fell $&rst_ns ns after the release, Vgs after release $&vgs_end V"
+    echo "ramp $ramp s, VDD first $first: settle $&settle us, R_S drop $&ifinal V, reset fell $&rst_ns ns after the release, Vgs after release $&vgs_end V"
     if settle > $settle_worst
       set settle_worst = $&settle
     end
