@@ -3,9 +3,11 @@
 SHELL := /bin/bash
 CONFIG := signoff/bhira_mux.toml
 CORE_CONFIG := signoff/bhira_core.toml
+BIAS_CONFIG := signoff/bhira_bias.toml
 BENCHES := ron glitch isolation vgs droop ton iq scan scan_long startup model clamp_iv latch pushpull core_ron
 CORNERS := tt slow fast
 BENCH ?= glitch
+SAMPLES ?= 0
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 export TMPDIR ?= /tmp
@@ -17,31 +19,42 @@ AT := $(if $(VHV),--at vhv=$(VHV)) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--a
 
 RTL_NETLIST := build/rtl/bhira_sequencer.spice
 CORE_GDS := build/layout/bhira_core.gds
+BIAS_GDS := build/layout/bhira_bias.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all sim check-input test netlist rtl cosim crossings mismatch signoff pending layout drc lvs pex core-png model records flow datasheet clean
 
 all: netlist cosim layout
 
-# Core layout from the kit's device generators
-layout: $(CORE_GDS)
+# Core and bias layouts from the kit's device generators
+layout: $(CORE_GDS) $(BIAS_GDS)
 
-$(CORE_GDS): layout/bhira_core.tcl
+$(CORE_GDS): layout/draw.tcl layout/island.tcl layout/legs.tcl layout/mirrors.tcl layout/bhira_core.tcl
 	@echo "drawing the core"
 	@mkdir -p build/layout
 	@rm -f $@
 	$(MAGIC) layout/bhira_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "make layout: Magic wrote no $@; see build/layout/magic.log" >&2; tail -20 build/layout/magic.log; exit 1; }
 
-# Checks of the drawn core
+$(BIAS_GDS): layout/draw.tcl layout/bhira_bias.tcl
+	@echo "drawing the bias reference"
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) layout/bhira_bias.tcl > build/layout/bias_magic.log 2>&1 || { tail -20 build/layout/bias_magic.log; exit 1; }
+	@test -s $@ || { echo "make layout: Magic wrote no $@; see build/layout/bias_magic.log" >&2; tail -20 build/layout/bias_magic.log; exit 1; }
+
+# Checks of the drawn core and bias
 drc: layout
 	signoff run $(CORE_CONFIG) --only drc
+	signoff run $(BIAS_CONFIG) --only drc
 
 lvs: layout
 	signoff run $(CORE_CONFIG) --only lvs
+	signoff run $(BIAS_CONFIG) --only lvs
 
 pex: layout
 	signoff extract $(CORE_CONFIG) bhira_core
+	signoff extract $(BIAS_CONFIG) bhira_bias
 
 # Picture of the drawn core for the documents
 PYTHON_EXE ?= python3
@@ -73,7 +86,7 @@ rtl: netlist
 SIM_CONFIG = $(if $(filter core_ron,$(BENCH)),$(CORE_CONFIG),$(CONFIG))
 
 sim: check-input all
-	signoff sim $(SIM_CONFIG) $(BENCH) --corner $(CORNER_RUN) $(AT) --out build/sim/$(BENCH)
+	signoff sim $(SIM_CONFIG) $(BENCH) --corner $(CORNER_RUN) $(AT) --samples $(SAMPLES) --out build/sim/$(BENCH)
 
 check-input:
 	@if [ -n "$(KIT)" ] && [ "$(KIT)" != sky130 ] && [ "$(KIT)" != sky130A ]; then \
@@ -179,7 +192,10 @@ datasheet: core-png
 	@test -f $(SPECTRUM) || { echo "make datasheet: no $(SPECTRUM); the off-isolation spectrum is the model's long record, written by make records" >&2; exit 1; }
 	signoff sim $(PLOT_CONFIG) ron_levels --corner tt,slow,fast --samples 0 -j $(PLOT_JOBS) --out $(PLOT_RUNS)/corners
 	signoff sim $(PLOT_CONFIG) hold_off --corner tt,slow,fast --at temp=70 --samples 0 -j $(PLOT_JOBS) --out $(PLOT_RUNS)/hot
-	tclsh doc/datasheet.tcl --run $(DATASHEET_RUN) --plots $(PLOT_RUNS) --spectrum $(SPECTRUM)
+	signoff sim $(PLOT_CONFIG) hold_on --corner tt,slow,fast --at temp=70 --samples 0 -j $(PLOT_JOBS) --out $(PLOT_RUNS)/hold_on
+	$(PYTHON_EXE) doc/core_pins.py $(CORE_GDS) bhira_core build/datasheet/bhira_core_pins.txt
+	$(PYTHON_EXE) doc/core_pins.py $(BIAS_GDS) bhira_bias build/datasheet/bhira_bias_pins.txt
+	tclsh doc/datasheet.tcl --run $(DATASHEET_RUN) --plots $(PLOT_RUNS) --spectrum $(SPECTRUM) --pins build/datasheet
 
 clean:
 	rm -rf build
