@@ -9,10 +9,11 @@ namespace eval datasheet {
 
     # Rows in the order of the tables, with short names
     variable order {
-        ron ron_stretch glitch glitch_stretch glitch_mismatch isolation vgs island_gate droop ton
-        iq_static iq_mismatch scan scan_long startup powerup_off model_ron rtl_failures
-        rtl_reset_unknowns flow_setup_slow flow_hold_slow flow_setup_fast flow_hold_fast
-        flow_violations
+        ron ron_stretch glitch glitch_stretch glitch_mismatch glitch_history isolation isolation_band
+        vgs island_gate junction_forward island_below_cs droop ton deselect_delay iq_static iq_mismatch
+        scan scan_long startup powerup_off model_ron model_ron_max model_isolation model_scanline
+        rtl_failures rtl_reset_unknowns flow_setup_slow flow_hold_slow flow_setup_fast flow_hold_fast
+        flow_violations core_ron core_bus_cap bias_startup
     }
     variable labels {
         ron "on-resistance, 0.5 to 4.5 V, both modes"
@@ -20,11 +21,16 @@ namespace eval datasheet {
         glitch "peak glitch at the element"
         glitch_stretch "peak glitch, stretch"
         glitch_mismatch "peak glitch, %d mismatch samples"
+        glitch_history "peak glitch at the element over a select history"
         isolation "off-isolation at 3.5 MHz"
+        isolation_band "off-isolation over a band of burst frequencies"
         vgs "gate-source voltage during a 4 Vpp pulse"
         island_gate "largest other island gate voltage during a 4 Vpp pulse"
+        junction_forward "largest forward bias of an island junction at an edge"
+        island_below_cs "deepest island n+ node below CS at an edge"
         droop "dynamic gate droop over 200 us at 70 C"
         ton "select edge to switch on"
+        deselect_delay "least delay from a burst to a deselect that leaves 1 mV"
         iq_static "static VHV current"
         iq_mismatch "static VHV current, %d mismatch samples"
         scan "short scan errors"
@@ -32,6 +38,9 @@ namespace eval datasheet {
         startup "bias settling after both supplies are up"
         powerup_off "gate-source voltage after power-up with the latch on"
         model_ron "on-resistance error of the model against the transistors"
+        model_ron_max "on-resistance of the model, 0.5 to 4.5 V, both modes"
+        model_isolation "least off-isolation of the model, 1 to 10 MHz"
+        model_scanline "scan line errors of the model, 128 events"
         rtl_failures "sequencer testbench failures, Icarus and Verilator"
         rtl_reset_unknowns "outputs unknown after reset in Icarus"
         flow_setup_slow "setup slack, slow corner"
@@ -40,7 +49,20 @@ namespace eval datasheet {
         flow_hold_fast "hold slack, fast corner"
         flow_violations "routing, DRC and antenna violations after the flow"
         core_ron "on-resistance of the drawn core alone"
+        core_bus_cap "capacitance at BUS of the off core"
+        bias_startup "start-up of the drawn bias alone"
     }
+
+    # Ratings of the kit's devices, from the SKY130 PDK documentation
+    variable device_ratings {
+        {nfet_g5v0d10v5 10.5 5.5}
+        {pfet_g5v0d10v5 10.5 5.5}
+        {nfet_01v8 1.95 1.95}
+        {pfet_01v8 1.95 1.95}
+    }
+
+    # A port label further than this from every edge of its cell is inside it (um)
+    variable edge_reach 5.0
 
     # Sources of the command benches, which simulate no netlist
     variable command_sources {
@@ -186,38 +208,83 @@ proc datasheet::mismatch_stats {entries sense} {
         worst [dict get $worst value] where [dict get $worst where]]
 }
 
-# The [[spec]] rows of a configuration and its includes
-proc datasheet::config_rows {path} {
-    set rows {}
+# One kind of [[block]] of a configuration and its includes
+proc datasheet::config_blocks {path kind} {
+    set blocks {}
     set block ""
-    set row {}
+    set fields {}
     foreach line [split [read_text $path] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} { continue }
         if {[regexp {^\[\[?([a-z_.]+)\]\]?$} $line -> name]} {
-            if {$block eq "spec"} { lappend rows $row }
+            if {$block eq $kind} { lappend blocks $fields }
             set block $name
-            set row [dict create]
+            set fields [dict create]
             continue
         }
         if {$block eq "" && [regexp {^include\s*=\s*"(.*)"$} $line -> included]} {
-            set rows [concat $rows [config_rows $included]]
+            set blocks [concat $blocks [config_blocks $included $kind]]
             continue
         }
-        if {$block ne "spec"} { continue }
+        if {$block ne $kind} { continue }
         if {![regexp {^([a-z_]+)\s*=\s*(.+)$} $line -> key value]} {
-            error "$path: unreadable line '$line' in a spec row"
+            error "$path: unreadable line '$line' in a $kind block"
         }
         regexp {^"(.*)"$} $value -> value
-        dict set row $key $value
+        dict set fields $key $value
     }
-    if {$block eq "spec"} { lappend rows $row }
+    if {$block eq $kind} { lappend blocks $fields }
+    return $blocks
+}
+
+# The [[spec]] rows of a configuration and its includes
+proc datasheet::config_rows {path} {
+    set rows [config_blocks $path spec]
     foreach row $rows {
         foreach key {name figure} {
             if {![dict exists $row $key]} { error "$path: a spec row has no $key" }
         }
     }
     return $rows
+}
+
+# An inline TOML table of numbers, such as {vhv = 9.5}
+proc datasheet::inline_table {text} {
+    if {![regexp {^\{(.*)\}$} [string trim $text] -> inner]} { error "'$text' is no inline table" }
+    set table [dict create]
+    foreach pair [split $inner ,] {
+        if {![regexp {^\s*([a-z_]+)\s*=\s*(\S+)\s*$} $pair -> key value] || ![finite $value]} {
+            error "unreadable entry '[string trim $pair]' in '$text'"
+        }
+        dict set table $key $value
+    }
+    return $table
+}
+
+# The [[corner]] blocks of a configuration, with VHV from their params
+proc datasheet::config_corners {path} {
+    variable corners
+    set found {}
+    foreach block [config_blocks $path corner] {
+        foreach key {name process vdd temp params} {
+            if {![dict exists $block $key]} { error "$path: a corner has no $key" }
+        }
+        set params [inline_table [dict get $block params]]
+        if {![dict exists $params vhv]} { error "$path: corner [dict get $block name] sets no vhv" }
+        foreach key {vdd temp} {
+            if {![finite [dict get $block $key]]} { error "$path: corner [dict get $block name] has $key '[dict get $block $key]'" }
+        }
+        set corner [dict create name [dict get $block name] process [dict get $block process] \
+            vdd [dict get $block vdd] vhv [dict get $params vhv] temp [dict get $block temp] res nominal cap nominal]
+        foreach key {res cap} {
+            if {[dict exists $block $key]} { dict set corner $key [dict get $block $key] }
+        }
+        lappend found $corner
+    }
+    foreach name $corners {
+        if {$name ni [lmap corner $found {dict get $corner name}]} { error "$path: no corner $name" }
+    }
+    return $found
 }
 
 # Reason of the first signoff/pending line whose key matches
@@ -354,14 +421,15 @@ proc datasheet::netlist_label {folder} {
         lappend parts "extracted core"
     } elseif {[regexp -line {^\.subckt bhira_core\s} "$cells\n$deck"]} {
         lappend parts "schematic core"
-    } else {
-        error "$folder: the run holds no bhira_core"
     }
     if {[regexp -line {^\* bhira_bias, extracted} $cells]} {
         lappend parts "extracted bias"
     } elseif {[regexp -line {^\.subckt bhira_bias\s} "$cells\n$deck"]} {
         lappend parts "schematic bias"
     }
+
+    # The bias's own bench holds no core
+    if {![llength $parts]} { error "$folder: the run holds neither bhira_core nor bhira_bias" }
     if {[string first sky130_fd_sc_hd__dfrtp $cells] >= 0} {
         lappend parts "transistor-level sequencer"
     } elseif {[regexp {d_cosim} $deck]} {
@@ -665,11 +733,320 @@ proc datasheet::crossing_record {folder config_path review_text} {
     return [dict create present 1 rows $rows held $held date [file mtime $path]]
 }
 
+# Corner definitions, one row a corner
+proc datasheet::corner_rows {corners} {
+    return [lmap corner $corners {
+        list [dict get $corner name] [dict get $corner process] [dict get $corner vdd] [dict get $corner vhv] \
+            [dict get $corner temp] [dict get $corner res] [dict get $corner cap]
+    }]
+}
+
+# Least, typical and greatest of a corner value
+proc datasheet::corner_span {corners key} {
+    set values [lmap corner $corners {dict get $corner $key}]
+    set typical ""
+    foreach corner $corners { if {[dict get $corner name] eq "tt"} { set typical [dict get $corner $key] } }
+    if {$typical eq ""} { error "no tt corner to take the typical $key from" }
+    set sorted [lsort -real $values]
+    return [list [lindex $sorted 0] $typical [lindex $sorted end]]
+}
+
+# Operating conditions: supplies and temperature from the corners
+proc datasheet::operating_rows {corners} {
+    return [list \
+        [list "VHV supply" {*}[corner_span $corners vhv] V] \
+        [list "VDD supply" {*}[corner_span $corners vdd] V] \
+        [list "temperature" {*}[corner_span $corners temp] C] \
+        [list "signal at XDCR and BUS" 0.5 "2.5 (bus idle)" 4.5 V] \
+        [list "CLK frequency" "" 50 "" MHz]]
+}
+
+# Rating of one kit device
+proc datasheet::device_rating {device column} {
+    variable device_ratings
+    foreach rating $device_ratings {
+        lassign $rating name drain gate
+        if {$name eq $device} { return [expr {$column eq "drain" ? $drain : $gate}] }
+    }
+    error "no rating of $device"
+}
+
+# Kit ratings, and the pin ratings that follow from the devices on each pin
+proc datasheet::rating_rows {} {
+    variable device_ratings
+    set devices [lmap rating $device_ratings {
+        lassign $rating name drain gate
+        list $name "$drain V" "$gate V"
+    }]
+    set high [device_rating nfet_g5v0d10v5 drain]
+    set gate [device_rating nfet_g5v0d10v5 gate]
+    set low [device_rating nfet_01v8 drain]
+    set pins [list \
+        [list "VHV to VSS" "$high V" "Drain to source rating of the nfet_g5v0d10v5 and pfet_g5v0d10v5 devices, which carry all of VHV between the pulse mirrors and the legs."] \
+        [list "VDD to VSS" "$low V" "Rating of the nfet_01v8 and pfet_01v8 devices of the sequencer, the pin buffers and the bias reference."] \
+        [list "CLK, RST_N, SEL, MODE" "VSS to $low V" "Gate rating of the 1.8 V kit cells that take these pins."] \
+        [list "XDCR, BUS" "VSS to VHV, at most $high V" "Each pin is the drain of one switch nfet_g5v0d10v5, whose source and body is the island CS, so the $high V drain rating holds against the island. The island follows the pins while the switch is on, and its p-well over deep n-well on VHV must never be forward-biased, so a pin must stay below VHV. It must stay above VSS to keep the island and its driver off forward bias against the substrate. The clamp holds the switch gate within its $gate V gate rating (vgs row)."]]
+    return [list $devices $pins]
+}
+
+# Column of a result at one corner, the worst where a corner has several values
+proc datasheet::corner_cell {result corner} {
+    set entries {}
+    foreach entry [dict get $result entries] {
+        if {[lindex [dict get $entry where] 0] eq $corner} { lappend entries $entry }
+    }
+    if {[llength $entries] == 1} { return [number [dict get [lindex $entries 0] value]] }
+    if {[llength $entries] > 1} { return "[number [dict get [worst_entry $entries [dict get $result sense]] value]] worst" }
+    return ""
+}
+
+# Named figures of a bench's run log at each corner
+proc datasheet::run_figures {spec bench corners names} {
+    set figures [dict create]
+    foreach corner $corners {
+        set log [read_text [file join [run_folder $spec $bench $corner] run.log] "no run of $bench at $corner"]
+        foreach name $names {
+            if {[catch {log_figure $log $name} value]} { error "$spec/$bench/$corner/run.log: $value" }
+            dict set figures $corner $name $value
+        }
+    }
+    return $figures
+}
+
+# Worst of one figure over the corners, as value and corner
+proc datasheet::worst_figure {figures name sense} {
+    set entries [lmap corner [dict keys $figures] {dict create where $corner value [dict get $figures $corner $name]}]
+    set worst [worst_entry $entries $sense]
+    return [list [dict get $worst value] [dict get $worst where]]
+}
+
+# Charge of each select edge of a glitch log, edge -> pC
+proc datasheet::edge_charges {text} {
+    set charges [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^([a-z0-9_]+)_pc = } [string trim $line] -> edge]} {
+            dict set charges $edge [log_figure $text ${edge}_pc]
+        }
+    }
+    if {![dict size $charges]} { error "no charge figure *_pc in the log" }
+    return $charges
+}
+
+# Largest edge charge over the corners
+proc datasheet::worst_charge {charges} {
+    set worst {}
+    dict for {corner edges} $charges {
+        dict for {edge value} $edges {
+            if {![llength $worst] || $value > [dict get $worst value]} {
+                set worst [dict create value $value edge $edge corner $corner]
+            }
+        }
+    }
+    if {![llength $worst]} { error "no edge charge to pick a worst from" }
+    return $worst
+}
+
+proc datasheet::edge_words {edge} {
+    if {![regexp {^(on|off)_(.+)$} $edge -> direction rest]} { error "unknown glitch edge '$edge'" }
+    return "[expr {$direction eq "on" ? "turn-on" : "turn-off"}], [string map {_ " "} $rest]"
+}
+
+# Droop figures of a hold_on log, with the 10 % crossing or "" when 2 ms did not reach it
+proc datasheet::hold_figures {text} {
+    set figures [dict create]
+    foreach name {droop_500us_pct droop_1ms_pct droop_2ms_pct} { dict set figures $name [log_figure $text $name] }
+    set hold ""
+    foreach line [split $text \n] {
+        if {[regexp {^hold_10pct_us = (\S+)$} [string trim $line] -> value] && [finite $value]} {
+            set hold [log_figure $text hold_10pct_us]
+            break
+        }
+    }
+    set droop [dict get $figures droop_2ms_pct]
+    if {$hold eq "" && $droop >= 10} { error "the droop reaches $droop % by 2 ms, but no hold_10pct_us is printed" }
+    if {$hold ne "" && ($hold <= 0 || $hold > 2000.5)} { error "hold_10pct_us = $hold lies outside the 2 ms run" }
+    dict set figures hold_10pct_us $hold
+    return $figures
+}
+
+# Least hold over the corners, or the largest 2 ms droop when no corner reaches 10 %
+proc datasheet::hold_summary {figures} {
+    set reached {}
+    set droops {}
+    dict for {corner values} $figures {
+        if {[dict get $values hold_10pct_us] ne ""} {
+            lappend reached [dict create where $corner value [dict get $values hold_10pct_us]]
+        }
+        lappend droops [dict create where $corner value [dict get $values droop_2ms_pct]]
+    }
+    if {![llength $droops]} { error "no hold run to summarise" }
+    if {[llength $reached]} {
+        set least [worst_entry $reached min]
+        return [dict create reached 1 value [dict get $least value] where [dict get $least where]]
+    }
+    set worst [worst_entry $droops max]
+    return [dict create reached 0 value [dict get $worst value] where [dict get $worst where]]
+}
+
+# Outline and port labels written by doc/core_pins.py
+proc datasheet::parse_pins {text} {
+    set pins [dict create ports {}]
+    foreach line [text_lines $text] {
+        set fields [regexp -all -inline {\S+} $line]
+        switch -- [lindex $fields 0] {
+            cell - gds {
+                if {[llength $fields] != 2} { error "pins: unreadable line '$line'" }
+                dict set pins [lindex $fields 0] [lindex $fields 1]
+            }
+            box {
+                if {[llength $fields] != 5} { error "pins: unreadable line '$line'" }
+                foreach field [lrange $fields 1 end] { if {![finite $field]} { error "pins: '$field' is no number in '$line'" } }
+                lassign [lrange $fields 1 end] x0 y0 x1 y1
+                if {$x1 <= $x0 || $y1 <= $y0} { error "pins: empty box '$line'" }
+                dict set pins box [lrange $fields 1 end]
+            }
+            port {
+                if {[llength $fields] != 5 || ![finite [lindex $fields 2]] || ![finite [lindex $fields 3]]} {
+                    error "pins: unreadable line '$line'"
+                }
+                dict lappend pins ports [lrange $fields 1 end]
+            }
+            default { error "pins: unreadable line '$line'" }
+        }
+    }
+    foreach key {cell gds box} { if {![dict exists $pins $key]} { error "pins: no $key line" } }
+    if {![llength [dict get $pins ports]]} { error "pins: no port" }
+    return $pins
+}
+
+# Edge of the cell nearest a label, or inside when none is within reach
+proc datasheet::pin_edge {box x y reach} {
+    lassign $box x0 y0 x1 y1
+    set distances [list west [expr {$x - $x0}] east [expr {$x1 - $x}] south [expr {$y - $y0}] north [expr {$y1 - $y}]]
+    set edge ""
+    foreach {name distance} $distances {
+        if {$distance < -1e-6} { error "label at ($x, $y) lies outside the cell" }
+        if {$edge eq "" || $distance < $nearest} {
+            set edge $name
+            set nearest $distance
+        }
+    }
+    return [expr {$nearest > $reach ? "inside" : $edge}]
+}
+
+# Pin table rows, by edge and then along it
+proc datasheet::pin_rows {pins} {
+    variable edge_reach
+    set box [dict get $pins box]
+    set rows {}
+    foreach port [dict get $pins ports] {
+        lassign $port name x y layer
+        set edge [pin_edge $box $x $y $edge_reach]
+        set along [expr {$edge in {west east inside} ? $y : $x}]
+        lappend rows [list [lsearch {west south east north inside} $edge] $along $name $edge \
+            [format %.2f [expr {$x - [lindex $box 0]}]] [format %.2f [expr {$y - [lindex $box 1]}]] $layer]
+    }
+    set rows [lsort -real -index 1 $rows]
+    set rows [lsort -integer -index 0 $rows]
+    return [lmap row $rows {lrange $row 2 end}]
+}
+
+proc datasheet::read_pins {folder cell} {
+    set path [file join $folder ${cell}_pins.txt]
+    set pins [parse_pins [read_text $path "make datasheet writes it with doc/core_pins.py"]]
+    if {[dict get $pins cell] ne $cell} { error "$path describes [dict get $pins cell], not $cell" }
+    lassign [dict get $pins box] x0 y0 x1 y1
+    dict set pins width [expr {$x1 - $x0}]
+    dict set pins height [expr {$y1 - $y0}]
+    dict set pins path $path
+    dict set pins date [file mtime $path]
+    return $pins
+}
+
+# Figures beyond the rows, read from the logs of their runs
+proc datasheet::characteristics {run plots checkout} {
+    variable corners
+    set mux_spec [file join $run bhira_mux spec]
+    set core_spec [file join $run bhira_core spec]
+    set everywhere [lmap corner $corners {dict create where $corner}]
+    set rows {}
+
+    # Capacitance of the drawn core
+    set figures [run_figures $core_spec core_cap $corners {bus_off_ff xdcr_off_ff on_ff}]
+    set source "core_cap runs of signoff/bhira_core.toml ([row_source $core_spec core_cap $everywhere])"
+    foreach {name label} {
+        bus_off_ff "capacitance at BUS, switch off, XDCR held (fF)"
+        xdcr_off_ff "capacitance at XDCR, switch off, BUS held (fF)"
+        on_ff "capacitance at BUS and XDCR together, switch on (fF)"
+    } {
+        lassign [worst_figure $figures $name max] worst where
+        lappend rows [list $label [number [dict get $figures tt $name]] [number $worst] $where $source]
+    }
+
+    # Turn-off at the slow corner
+    set figures [run_figures $mux_spec ton slow toff_ns]
+    lappend rows [list "turn-off time, deselect edge to 10 % of the held gate-source voltage (ns)" "slow only" \
+        [number [dict get $figures slow toff_ns]] slow \
+        "ton run of signoff/bhira_mux.toml ([netlist_label [run_folder $mux_spec ton slow]])"]
+
+    # Charge of the select edges
+    set charges [dict create]
+    foreach corner $corners {
+        set log [read_text [file join [run_folder $mux_spec glitch $corner] run.log] "no run of glitch at $corner"]
+        if {[catch {edge_charges $log} edges]} { error "$mux_spec/glitch/$corner/run.log: $edges" }
+        dict set charges $corner $edges
+    }
+    set worst [worst_charge $charges]
+    set typical [worst_charge [dict create tt [dict get $charges tt]]]
+    lappend rows [list "charge through the element at a select edge, bus idle, largest edge (pC)" \
+        "[number [dict get $typical value]] ([edge_words [dict get $typical edge]])" \
+        "[number [dict get $worst value]] ([edge_words [dict get $worst edge]])" [dict get $worst corner] \
+        "glitch runs of signoff/bhira_mux.toml ([row_source $mux_spec glitch $everywhere])"]
+
+    # VDD current at tt
+    set figures [run_figures $mux_spec iq tt {ivdd_off_ua ivdd_on_ua ivdd_static_ua}]
+    set source "iq run of signoff/bhira_mux.toml ([netlist_label [run_folder $mux_spec iq tt]])"
+    foreach {name label} {
+        ivdd_off_ua "VDD current, static mode, switch off (uA)"
+        ivdd_on_ua "VDD current, static mode, switch on (uA)"
+        ivdd_static_ua "VDD current, static mode, larger of off and on (uA)"
+    } {
+        lappend rows [list $label [number [dict get $figures tt $name]] "tt only" tt $source]
+    }
+
+    # Dynamic hold at 70 C
+    set info [plot_runs [file join $plots hold_on] hold_on $checkout]
+    set figures [dict create]
+    foreach corner $corners {
+        set run [dict get $info runs $corner]
+        if {[catch {hold_figures [read_text [file join $run run.log]]} values]} { error "$run/run.log: $values" }
+        dict set figures $corner $values
+    }
+    set source "hold_on plot runs of benches/plots/bhira_mux_plots.toml ([dict get $info source])"
+    foreach {name label} {
+        droop_500us_pct "dynamic-mode gate droop after 500 us at 70 C (%)"
+        droop_1ms_pct "dynamic-mode gate droop after 1 ms at 70 C (%)"
+        droop_2ms_pct "dynamic-mode gate droop after 2 ms at 70 C (%)"
+    } {
+        lassign [worst_figure $figures $name max] worst where
+        lappend rows [list $label [number [dict get $figures tt $name]] [number $worst] $where $source]
+    }
+    set hold [hold_summary $figures]
+    set typical [dict get $figures tt hold_10pct_us]
+    lappend rows [list "dynamic-mode hold at 70 C, to 10 % droop (us)" \
+        [expr {$typical eq "" ? "more than 2000" : [number $typical]}] \
+        [expr {[dict get $hold reached] ? [number [dict get $hold value]] : "more than 2000"}] \
+        [expr {[dict get $hold reached] ? [dict get $hold where] : "every corner"}] $source]
+    dict set hold words [dict get $info words]
+
+    return [dict create rows $rows hold $hold]
+}
+
 # Options of the command line
 proc datasheet::options {arguments} {
     set options [dict create run build/signoff plots build/datasheet/plots work build/datasheet/work \
         spectrum build/model/records/spectrum.dat mismatch build/mismatch crossings build/crossings \
-        doc doc readme README.md]
+        pins build/datasheet doc doc readme README.md]
     if {[llength $arguments] % 2} { error "usage: tclsh doc/datasheet.tcl ?--[join [dict keys $options] { DIR? ?--}] DIR?" }
     foreach {key value} $arguments {
         set option [string range $key 2 end]
@@ -734,7 +1111,7 @@ proc datasheet::draw_plots {options checkout limits} {
     set rows_base [file join [dict get $options run] bhira_mux]
     set work [dict get $options work]
     set doc [dict get $options doc]
-    file mkdir $work
+    file mkdir $work $doc
     set facts [dict create]
 
     # On-resistance against level
@@ -875,7 +1252,7 @@ proc datasheet::range_text {values unit} {
 }
 
 # Results table of one run
-proc datasheet::results_table {results} {
+proc datasheet::results_table {results {checks {}}} {
     set rows {}
     foreach result $results {
         if {[dict get $result measured]} {
@@ -887,15 +1264,35 @@ proc datasheet::results_table {results} {
                 flow { set where "slow and fast Liberty" }
                 rtl { set where "no corner" }
             }
-            lappend rows [list [dict get $result label] [dict get $result limit_text] [number [dict get $result worst]] \
-                $where [margin_text [dict get $result sense] [dict get $result limit] \
+            lappend rows [list [dict get $result label] [dict get $result limit_text] [typical_cell $result] \
+                [number [dict get $result worst]] $where [margin_text [dict get $result sense] [dict get $result limit] \
                 [dict get $result worst] [dict get $result unit]] $status [dict get $result source]]
         } else {
-            lappend rows [list [dict get $result label] [dict get $result limit_text] "not measured" "" "" \
+            lappend rows [list [dict get $result label] [dict get $result limit_text] "not measured" "not measured" "" "" \
                 "not measured" [dict get $result source]]
         }
     }
-    return [markdown_table {figure limit worst where margin status source} $rows]
+    foreach check $checks {
+        lassign $check label limit value status
+        lappend rows [list $label $limit "" $value "" "" $status "drawn layout"]
+    }
+    return [markdown_table {figure limit typical worst where margin status source} $rows]
+}
+
+# Outline and pin table of a drawn block
+proc datasheet::outline_text {pins} {
+    variable edge_reach
+    set cell [dict get $pins cell]
+    set text "The outline of $cell is [number [dict get $pins width]] um wide and [number [dict get $pins height]] um high, as drawn in [dict get $pins gds]. Its ports are the labels below, read from that file by doc/core_pins.py ([utc [dict get $pins date]]). Positions are in um from the lower left corner of the outline, and a label more than [number $edge_reach] um from every edge is marked inside."
+    return [list $text [markdown_table {port edge "x (um)" "y (um)" layer} [pin_rows $pins]]]
+}
+
+# Typical column of a measured result
+proc datasheet::typical_cell {result} {
+    if {[dict get $result bench] in {rtl flow}} { return "no corner" }
+    set cell [corner_cell $result tt]
+    if {$cell eq ""} { return "not run at tt" }
+    return $cell
 }
 
 # Rows that were not measured, grouped by their reason
@@ -970,7 +1367,7 @@ proc datasheet::markdown {facts} {
     lappend sections "The sequencer samples SEL and MODE on each rising edge of CLK, so both must be synchronous to CLK. SET, RST, HON and HOFF are its outputs into the core. They are not pins of the IP, but they set the timing at the switch. The pulse lengths are the parameters SET_CYCLES and RST_CYCLES of rtl/bhira_sequencer.sv."
     lappend sections [markdown_table {signal timing} [list \
         [list CLK "50 MHz ($period ns period)"] \
-        [list RST_N "Hold it low until VDD and VHV have both been in range for at least 20 us. RST is asserted while RST_N is low, and until the fourth rising edge of CLK after RST_N rises."] \
+        [list RST_N "Active low. RST is asserted while RST_N is low, and until the fourth rising edge of CLK after RST_N rises. Its release after power-up is given under Usage rules."] \
         [list "SEL, MODE" "Sampled on the rising edge of CLK."] \
         [list SET "Asserted on the second rising edge after a rising SEL is sampled, for [dict get $facts set_cycles] cycles ([expr {[dict get $facts set_cycles] * $period}] ns)."] \
         [list RST "Asserted on the second rising edge after a falling SEL is sampled, for [dict get $facts rst_cycles] cycles ([expr {[dict get $facts rst_cycles] * $period}] ns)."] \
@@ -993,27 +1390,68 @@ proc datasheet::markdown {facts} {
         {VSS supply "0 V" ground}
     }]
 
+    # Operating conditions and corners
+    set corners [dict get $facts corners]
+    lappend sections "## Operating conditions"
+    lappend sections "Every figure of this datasheet holds over the conditions below. The supply and temperature limits are those of the corners that every bench runs at."
+    lappend sections [markdown_table {parameter least typical greatest unit} [operating_rows $corners]]
+    lappend sections "### Corners"
+    lappend sections "The corners are read from signoff/bhira_mux.toml, which includes the specification's corners. Each corner sets the process of the transistors, the supplies, the temperature and the corners of the kit's resistors and capacitors. The droop row and the hold runs take each corner to 70 C."
+    lappend sections [markdown_table {corner process "VDD (V)" "VHV (V)" "temperature (C)" resistors capacitors} [corner_rows $corners]]
+
+    # Absolute maximum ratings
+    lassign [rating_rows] devices pins
+    lappend sections "## Absolute maximum ratings"
+    lappend sections "The ratings below are derived from the SKY130 kit's device ratings for the devices on each pin. They are not characterised here, and no result of this datasheet covers operation beyond the operating conditions."
+    lappend sections [markdown_table {"kit device" "drain to source" "gate to source"} $devices]
+    lappend sections [markdown_table {pin rating "derived from"} $pins]
+
+    # Usage rules
+    set hold [dict get $facts characteristics hold]
+    if {[dict get $hold reached]} {
+        set refresh "within [number [dict get $hold value]] us, the least time to a 10 % gate droop at 70 C over the corners (at [dict get $hold where])"
+    } else {
+        set refresh "within 2 ms. No corner reached a 10 % gate droop at 70 C within the 2 ms of the hold runs, where the largest droop was [number [dict get $hold value]] % (at [dict get $hold where]), so the hold is more than 2 ms"
+    }
+    set delay [result_of $results deselect_delay]
+    if {[dict get $delay measured]} {
+        set wait "Wait at least [number [dict get $delay worst]] us from the end of a burst through the switch before you deselect it. This is the worst over the corners (at [dict get $delay where]) of the deselect_delay row below, simulated with the [dict get $delay source]. A shorter delay leaves the element's ringing on it as an offset of more than 1 mV, which the next select puts on the element."
+    } else {
+        set wait "The least delay from the end of a burst through the switch to its deselect (deselect_delay row) was not measured in this run, because [dict get $delay reason]. Until it is, leave the element's ringing to decay before you deselect."
+    }
+    lappend sections "## Usage rules"
+    lappend sections "Hold RST_N low until VDD and VHV have both been in range for at least 20 us. The bias reference settles within that time (startup row below), and the sequencer then resets every pulse and hold output."
+    lappend sections "Select and deselect the switch only while the bus is idle at 2.5 V. Every glitch and charge figure of this datasheet is taken with the bus idle."
+    lappend sections $wait
+    lappend sections "A switch held on in dynamic mode draws no hold current, so its gate droops. Refresh it $refresh. Static mode holds the gate with the bias current and needs no refresh."
+
     # Results
     lappend sections "## Results"
     lappend sections "The figures below come from `signoff run signoff/bhira_mux.toml` in `make test`, [dict get $mux words]. [dict get $mux inputs] Its verdict was SIGNOFF [dict get $mux verdict]."
-    lappend sections "The source column names the netlist of each figure, as read from the netlists of its runs. In every bench that holds the core, the core is the Magic extraction of the drawn layout (capacitance only). The bias reference and the kit's pin buffers stay schematics, which is why signoff reports these rows as met on the schematic. The margin is the distance from the worst value to the limit, with its share of the limit. A stretch row gates nothing."
+    set schematic [expr {[string first "schematic bias" [join [lmap result $results {dict get $result source}]]] >= 0}]
+    lappend sections "The source column names the netlist of each figure, as read from the netlists of its runs. In every bench that holds the core, the core is the Magic extraction of the drawn layout (capacitance only). [expr {$schematic ? "The bias reference and the kit's pin buffers stay schematics" : "The bias reference is extracted from its own drawn layout too. The kit's pin buffers stay schematics"}], which is why signoff reports these rows as met on the schematic. The typical column is the value at tt. The margin is the distance from the worst value to the limit, with its share of the limit. A stretch row gates nothing."
     lappend sections [results_table $results]
     set open [open_rows $results]
     if {$open ne ""} { lappend sections $open }
 
-    set core_results [dict get $core results]
+    # Further characteristics
+    set characteristics [dict get $facts characteristics]
+    lappend sections "### Further characteristics"
+    lappend sections "The figures below are bound by no row. They are read from the run logs of the same `make test` runs as the rows above (bhira_mux and the drawn core), and from the hold_on plot runs of `make datasheet`, [dict get $hold words]. The hold runs select the switch in dynamic mode at 70 C and follow its gate for 2 ms. The BUS capacitance with the switch off is also the drawn core's own row core_bus_cap."
+    lappend sections [markdown_table {characteristic typical worst where source} [dict get $characteristics rows]]
+
     lappend sections "### Drawn core"
     lappend sections "The drawn core is judged alone, with the bias schematic and kit-cell pin drivers around it, by `signoff run signoff/bhira_core.toml` in `make test`, [dict get $core words]. [dict get $core inputs] Its verdict was SIGNOFF [dict get $core verdict]."
-    set rows {}
-    foreach result $core_results {
-        lappend rows [list [dict get $result label] [dict get $result limit_text] [number [dict get $result worst]] \
-            [dict get $result where] [margin_text [dict get $result sense] [dict get $result limit] \
-            [dict get $result worst] [dict get $result unit]] [dict get $result status] [dict get $result source]]
-    }
-    foreach check [dict get $core checks] { lappend rows $check }
-    lappend sections [markdown_table {figure limit worst where margin status source} $rows]
+    lappend sections [results_table [dict get $core results] [dict get $core checks]]
     lappend sections "!\[Drawn core\](bhira_core.png)"
     lappend sections "The picture is rendered by `make core-png` from build/layout/bhira_core.gds."
+    lappend sections {*}[outline_text [dict get $core pins]]
+
+    set bias [dict get $facts bias]
+    lappend sections "### Drawn bias"
+    lappend sections "The drawn bias reference is judged alone, loaded by the leg gates of two cores, by `signoff run signoff/bhira_bias.toml` in `make test`, [dict get $bias words]. [dict get $bias inputs] Its verdict was SIGNOFF [dict get $bias verdict]."
+    lappend sections [results_table [dict get $bias results] [dict get $bias checks]]
+    lappend sections {*}[outline_text [dict get $bias pins]]
 
     # Curves
     set ron [dict get $plots ron]
@@ -1081,20 +1519,7 @@ proc datasheet::readme_table {results spec words} {
             lappend rows [list [dict get $result label] [dict get $result limit_text] "not measured" "" "" "see signoff/pending"]
             continue
         }
-        set cells {}
-        foreach corner $corners {
-            set entries {}
-            foreach entry [dict get $result entries] {
-                if {[lindex [dict get $entry where] 0] eq $corner} { lappend entries $entry }
-            }
-            set cell ""
-            if {[llength $entries] == 1} {
-                set cell [number [dict get [lindex $entries 0] value]]
-            } elseif {[llength $entries] > 1} {
-                set cell "[number [dict get [worst_entry $entries [dict get $result sense]] value]] worst"
-            }
-            lappend cells $cell
-        }
+        set cells [lmap corner $corners {corner_cell $result $corner}]
         lappend rows [list [dict get $result label] [dict get $result limit_text] {*}$cells [dict get $result source]]
 
         # CPU time of the scans, printed by their post script
@@ -1127,32 +1552,30 @@ proc datasheet::readme_table {results spec words} {
     return $text
 }
 
-# Rows and checks of the drawn core for the README
-proc datasheet::readme_core_table {core spec} {
-    set table [readme_table [dict get $core results] $spec [dict get $core words]]
+# Rows and checks of a drawn block for the README
+proc datasheet::readme_drawn_table {record spec intro} {
+    set table [readme_table [dict get $record results] $spec [dict get $record words]]
     set rows {}
-    foreach row [dict get $core checks] {
-        lassign $row label limit value
-        lappend rows [list $label $limit $value]
-    }
-    return "The drawn core alone, in its own configuration (`signoff run signoff/bhira_core.toml`). [string map {"Figures of `make test`" "Figures of the same `make test`"} $table]\n\n[markdown_table {check limit result} $rows]"
+    foreach row [dict get $record checks] { lappend rows [lrange $row 0 2] }
+    return "$intro [string map {"Figures of `make test`" "Figures of the same `make test`"} $table]\n\n[markdown_table {check limit result} $rows]"
 }
 
-# Checks of the drawn core other than its rows
-proc datasheet::core_checks {report} {
+# DRC, LVS and area of a drawn block from its report
+proc datasheet::drawn_checks {report cell} {
     set rows {}
     foreach {check label limit} {drc "DRC errors" none lvs "LVS against the schematic" match} {
         if {![dict exists $report checks $check items] || ![llength [dict get $report checks $check items]]} {
-            error "the core's report.json has no $check items"
+            error "the report.json of $cell has no $check items"
         }
         foreach item [dict get $report checks $check items] {
             set status [expr {[dict get $item status] eq "pass" ? "met" : "not met ([dict get $item status])"}]
-            lappend rows [list "$label, [dict get $item name]" $limit [dict get $item text] "" "" $status "drawn layout"]
+            lappend rows [list "$label, [dict get $item name]" $limit [dict get $item text] $status]
         }
     }
-    if {![dict exists $report figures bhira_core.area_um2]} { error "the core's report.json has no bhira_core.area_um2" }
-    set area [dict get $report figures bhira_core.area_um2]
-    lappend rows [list "area (um2)" "" [number $area] "" "" "" "drawn layout"]
+    if {![dict exists $report figures $cell.area_um2]} { error "the report.json of $cell has no $cell.area_um2" }
+    set area [dict get $report figures $cell.area_um2]
+    if {![finite $area] || $area <= 0} { error "the report.json of $cell gives an area of '$area'" }
+    lappend rows [list "area (um2)" "" [number $area] ""]
     return [list $rows $area]
 }
 
@@ -1189,7 +1612,7 @@ proc datasheet::main {arguments} {
     variable generator
     set options [options $arguments]
     set run [dict get $options run]
-    foreach name {bhira_mux bhira_core} {
+    foreach name {bhira_mux bhira_core bhira_bias} {
         if {![file isdirectory [file join $run $name]]} { error "no run folder $run/$name: run make test first" }
     }
     set pending [read_text signoff/pending]
@@ -1200,9 +1623,15 @@ proc datasheet::main {arguments} {
     set checkout [checkout $run]
     set mux [run_record [file join $run bhira_mux] $pending $checkout]
     set core [run_record [file join $run bhira_core] $pending $checkout]
-    lassign [core_checks [dict get $core report]] checks area
-    dict set core checks $checks
-    dict set core area $area
+    set bias [run_record [file join $run bhira_bias] $pending $checkout]
+    foreach name {core bias} {
+        set cell bhira_$name
+        lassign [drawn_checks [dict get [set $name] report] $cell] checks area
+        dict set $name checks $checks
+        dict set $name area $area
+        dict set $name pins [read_pins [dict get $options pins] $cell]
+    }
+    set corners [config_corners signoff/bhira_mux.toml]
 
     # Plots from the plot runs
     puts "datasheet: drawing the plots from [dict get $options plots]"
@@ -1210,6 +1639,10 @@ proc datasheet::main {arguments} {
     set limits [dict create]
     foreach name {ron vgs isolation} { dict set limits $name [dict get [result_of $results $name] limit] }
     set plots [draw_plots $options [checkout .] $limits]
+
+    # Figures beyond the rows
+    puts "datasheet: reading the further characteristics"
+    set characteristics [characteristics $run [dict get $options plots] [checkout .]]
 
     # Records run by hand
     puts "datasheet: reading the mismatch and crossing records"
@@ -1220,14 +1653,18 @@ proc datasheet::main {arguments} {
 
     # Datasheet and the README's table
     set rtl [read_text rtl/bhira_sequencer.sv]
-    set facts [dict create run $run plots_folder [dict get $options plots] mux $mux core $core plots $plots \
+    set facts [dict create run $run plots_folder [dict get $options plots] mux $mux core $core bias $bias plots $plots \
+        corners $corners characteristics $characteristics \
         mismatch $mismatch crossings $crossings diagram [first_block $readme] \
         set_cycles [rtl_parameter $rtl SET_CYCLES] rst_cycles [rtl_parameter $rtl RST_CYCLES]]
     set output [file join [dict get $options doc] datasheet.md]
     write_text $output [markdown $facts]
     puts "datasheet: wrote $output"
     set table [readme_table $results [file join $run bhira_mux spec] [dict get $mux words]]
-    append table "\n\n[readme_core_table $core [file join $run bhira_core spec]]"
+    append table "\n\n[readme_drawn_table $core [file join $run bhira_core spec] \
+        {The drawn core alone, in its own configuration (`signoff run signoff/bhira_core.toml`).}]"
+    append table "\n\n[readme_drawn_table $bias [file join $run bhira_bias spec] \
+        {The drawn bias alone, in its own configuration (`signoff run signoff/bhira_bias.toml`).}]"
     write_text $readme_path [replace_between $readme \
         "<!-- results table: generated by $generator (make datasheet) -->" \
         "<!-- end of the generated results table -->" $table]

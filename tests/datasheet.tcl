@@ -131,6 +131,7 @@ foreach {folder expected} {
     netlists/schematic "schematic core"
     netlists/sequencer "extracted core, schematic bias, transistor-level sequencer"
     netlists/cosim "extracted core, schematic bias, co-simulated sequencer"
+    netlists/bias "extracted bias"
 } {
     set ok [expr {![catch {datasheet::netlist_label tests/cases/datasheet/$folder} label] && $label eq $expected}]
     report "datasheet netlist of $folder" $ok "got '$label', expected '$expected'"
@@ -229,3 +230,131 @@ if {$ok} {
         && [datasheet::margin_text [dict get $flow sense] [dict get $flow limit] [dict get $flow worst] ns] eq "3.1 ns"}]
 }
 report "datasheet measured model and flow rows" $ok "got $measured"
+
+# Corners of a configuration
+set ok [expr {![catch {datasheet::config_corners tests/cases/datasheet/corners/config.toml} corners]}]
+if {$ok} {
+    set ok [expr {[lmap corner $corners {dict get $corner name}] eq {fast tt slow}
+        && [datasheet::corner_rows $corners] eq {{fast ff 1.98 10.0 70 low low} {tt tt 1.8 9.5 25 nominal nominal} {slow ss 1.62 9.0 0 high high}}}]
+}
+report "datasheet corners of a configuration" $ok "got $corners"
+datasheet_fails "corner without vhv" { datasheet::config_corners tests/cases/datasheet/corners/no_vhv.toml }
+datasheet_fails "corners without slow" { datasheet::config_corners tests/cases/datasheet/corners/no_slow.toml }
+datasheet_fails "corner with a garbled temperature" { datasheet::config_corners tests/cases/datasheet/corners/garbled.toml }
+datasheet_fails "corners of a missing configuration" { datasheet::config_corners tests/cases/datasheet/corners/none.toml }
+set rows [datasheet::operating_rows $corners]
+set ok [expr {[lindex $rows 0] eq {{VHV supply} 9.0 9.5 10.0 V} && [lindex $rows 1] eq {{VDD supply} 1.62 1.8 1.98 V}
+    && [lindex $rows 2] eq {temperature 0 25 70 C}}]
+report "datasheet operating conditions from the corners" $ok "got $rows"
+lassign [datasheet::rating_rows] devices pins
+set ok [expr {[lindex $devices 0] eq {nfet_g5v0d10v5 {10.5 V} {5.5 V}} && [lindex $pins 0 1] eq "10.5 V"
+    && [lindex $pins 1 1] eq "1.95 V" && [lindex $pins 3 1] eq "VSS to VHV, at most 10.5 V"}]
+report "datasheet ratings from the kit's devices" $ok "got $devices $pins"
+datasheet_fails "rating of an unknown device" { datasheet::device_rating nfet_03v3_nvt drain }
+
+# Labels of new and unknown rows
+set ok [expr {[datasheet::row_label deselect_delay "long text" us 3] eq "least delay from a burst to a deselect that leaves 1 mV (us)"
+    && [datasheet::row_label new_row "text of the row" mV 3] eq "text of the row (mV)"}]
+report "datasheet labels of new and unknown rows" $ok "labels differ"
+
+# Typical column
+set result [dict create bench ron sense max entries [datasheet_entries fast 187.6 tt 171.7 slow 164.1]]
+set ok [expr {[datasheet::typical_cell $result] eq "171.7"
+    && [datasheet::typical_cell [dict replace $result entries [datasheet_entries slow 99.3]]] eq "not run at tt"
+    && [datasheet::typical_cell [dict replace $result bench flow]] eq "no corner"
+    && [datasheet::typical_cell [dict replace $result entries [datasheet_entries {tt sample 1} 1.2 {tt sample 2} 1.4]]] eq "1.4 worst"}]
+report "datasheet typical column" $ok "got [datasheet::typical_cell $result]"
+
+# Charge of the select edges
+set ok [expr {![catch {datasheet::edge_charges [datasheet_case chars/run/bhira_mux/spec/glitch/tt/run.log]} charges]
+    && [dict keys $charges] eq {off_static on_static on_after_burst} && [datasheet_near [dict get $charges on_after_burst] 0.051]}]
+report "datasheet edge charges of a glitch log" $ok "got $charges"
+datasheet_fails "glitch log without charges" { datasheet::edge_charges [datasheet_case glitch_no_charge.log] }
+datasheet_fails "glitch log with a charge that is no number" { datasheet::edge_charges [datasheet_case glitch_nan_charge.log] }
+foreach charges {
+    {tt {off_static 0.012 on_static 0.034} slow {on_static 0.077 off_static 0.02}}
+    {slow {off_static 0.02 on_static 0.077} tt {on_static 0.034 off_static 0.012}}
+} {
+    set worst [datasheet::worst_charge $charges]
+    set ok [expr {[datasheet_near [dict get $worst value] 0.077] && [dict get $worst edge] eq "on_static" && [dict get $worst corner] eq "slow"}]
+    report "datasheet worst edge charge of $charges" $ok "got $worst"
+}
+report "datasheet edge words" [expr {[datasheet::edge_words on_after_burst] eq "turn-on, after burst"}] "got [datasheet::edge_words on_after_burst]"
+datasheet_fails "unknown glitch edge" { datasheet::edge_words peak }
+
+# Dynamic hold
+set ok [expr {![catch {datasheet::hold_figures [datasheet_case chars/plots/hold_on/spec/hold_on/fast_temp_70/run.log]} figures]
+    && [datasheet_near [dict get $figures hold_10pct_us] 1412.5] && [datasheet_near [dict get $figures droop_2ms_pct] 14.8]}]
+report "datasheet hold reached within 2 ms" $ok "got $figures"
+set ok [expr {![catch {datasheet::hold_figures [datasheet_case chars/plots/hold_on/spec/hold_on/tt_temp_70/run.log]} figures]
+    && [dict get $figures hold_10pct_us] eq "" && [datasheet_near [dict get $figures droop_1ms_pct] 2.3]}]
+report "datasheet hold beyond 2 ms" $ok "got $figures"
+datasheet_fails "hold without a crossing though the droop passed 10 %" { datasheet::hold_figures [datasheet_case hold_on_unprinted.log] }
+datasheet_fails "hold without a 1 ms droop" { datasheet::hold_figures [datasheet_case hold_on_no_1ms.log] }
+datasheet_fails "hold crossing after the run" { datasheet::hold_figures [datasheet_case hold_on_late.log] }
+proc datasheet_holds {args} {
+    set figures [dict create]
+    foreach {corner hold droop} $args { dict set figures $corner [dict create hold_10pct_us $hold droop_2ms_pct $droop] }
+    return $figures
+}
+foreach {list reached value where} {
+    {tt 900 12 slow 700 15 fast {} 8} 1 700 slow
+    {fast {} 8 slow 700 15 tt 900 12} 1 700 slow
+    {tt {} 4.6 slow {} 8.3 fast {} 6.1} 0 8.3 slow
+    {fast {} 6.1 slow {} 8.3 tt {} 4.6} 0 8.3 slow
+} {
+    set hold [datasheet::hold_summary [datasheet_holds {*}$list]]
+    set ok [expr {[dict get $hold reached] == $reached && [datasheet_near [dict get $hold value] $value] && [dict get $hold where] eq $where}]
+    report "datasheet hold summary of $list" $ok "got $hold"
+}
+datasheet_fails "hold summary of nothing" { datasheet::hold_summary {} }
+
+# Further characteristics of a whole run
+set ok [expr {![catch {
+    datasheet::characteristics tests/cases/datasheet/chars/run tests/cases/datasheet/chars/plots [datasheet::checkout .]
+} characteristics]}]
+if {$ok} {
+    set rows [dict get $characteristics rows]
+    set hold [dict get $characteristics hold]
+    set ok [expr {[llength $rows] == 12
+        && [lrange [lindex $rows 0] 0 3] eq {{capacitance at BUS, switch off, XDCR held (fF)} 66.1 73.2 slow}
+        && [lrange [lindex $rows 2] 1 3] eq {684.3 712 fast}
+        && [lindex $rows 0 4] eq "core_cap runs of signoff/bhira_core.toml (extracted core, schematic bias)"
+        && [lrange [lindex $rows 3] 1 3] eq {{slow only} 41.7 slow}
+        && [lrange [lindex $rows 4] 1 3] eq {{0.051 (turn-on, after burst)} {0.077 (turn-on, static)} slow}
+        && [lrange [lindex $rows 6] 1 3] eq {13.25 {tt only} tt}
+        && [lrange [lindex $rows 10] 1 3] eq {4.6 14.8 fast}
+        && [lrange [lindex $rows 11] 1 3] eq {{more than 2000} 1412 fast}
+        && [dict get $hold reached] && [dict get $hold where] eq "fast"}]
+}
+report "datasheet further characteristics of a run" $ok "got $characteristics"
+datasheet_fails "further characteristics without the core's runs" {
+    datasheet::characteristics tests/cases/datasheet/run tests/cases/datasheet/chars/plots [datasheet::checkout .]
+}
+
+# Outline and pins of a drawn cell
+set ok [expr {![catch {datasheet::read_pins tests/cases/datasheet/pins bhira_core} pins]
+    && [datasheet_near [dict get $pins width] 85.0] && [datasheet_near [dict get $pins height] 114.5]}]
+if {$ok} {
+    set expected [list {VSS west 1.00 50.00 met3} {SET west 1.30 89.10 met3} {NBIAS south 42.40 1.50 met3} \
+        {BUS east 84.00 100.00 met3} {XDCR north 20.40 114.00 met4} {VHV inside 40.40 97.70 met4}]
+    set ok [expr {[datasheet::pin_rows $pins] eq $expected}]
+}
+report "datasheet pins of a drawn cell" $ok "got [expr {[info exists pins] ? [datasheet::pin_rows $pins] : {}}]"
+foreach {x y edge} {0 50 west 85 50 east 40 0.5 south 40 114 north 40 60 inside 4.9 60 west 5.1 60 inside} {
+    set found [datasheet::pin_edge {0 0 85 114.5} $x $y 5.0]
+    report "datasheet edge of a label at ($x, $y)" [expr {$found eq $edge}] "got $found, expected $edge"
+}
+datasheet_fails "label outside its cell" { datasheet::pin_edge {0 0 85 114.5} -2 50 5.0 }
+datasheet_fails "garbled pins" { datasheet::parse_pins [datasheet_case pins/garbled_pins.txt] }
+datasheet_fails "pins without a port" { datasheet::parse_pins [datasheet_case pins/no_port_pins.txt] }
+datasheet_fails "pins of another cell" { datasheet::read_pins tests/cases/datasheet/pins bhira_bias }
+
+# Checks of a drawn block
+set ok [expr {![catch {datasheet::drawn_checks [json::json2dict [datasheet_case drawn/report.json]] bhira_bias} checks]
+    && [lindex $checks 1] == 2152.39175 && [lindex $checks 0 0] eq {{DRC errors, bhira_bias} none {no violation} met}
+    && [lindex $checks 0 1 3] eq "not met (fail)" && [lindex $checks 0 2] eq {{area (um2)} {} 2152 {}}}]
+report "datasheet checks of the drawn bias" $ok "got $checks"
+datasheet_fails "drawn block without its area" { datasheet::drawn_checks [json::json2dict [datasheet_case drawn/no_area.json]] bhira_bias }
+datasheet_fails "drawn block without LVS" { datasheet::drawn_checks [json::json2dict [datasheet_case drawn/no_lvs.json]] bhira_bias }
+datasheet_fails "drawn block read as another cell" { datasheet::drawn_checks [json::json2dict [datasheet_case drawn/report.json]] bhira_core }

@@ -31,7 +31,7 @@ XCORE XDCR BUS SET RST HON HOFF NBIAS VHV VDD 0 bhira_core
 set num_threads=1
 save v(xcore.g) v(xcore.cs)
 echo "hold_on: transient to 2.003 ms"
-tran 20n 2.003m
+tran 10n 2.003m 0 1u
 let vgs = v(xcore.g) - v(xcore.cs)
 
 * sample the held gate after the set pulse ends at 2.18 us
@@ -61,8 +61,13 @@ echo "droop_2ms_pct = $&droop_2ms"
 
 * time to the specification's 10 % droop, when it is reached within 2 ms
 let v_limit = 0.9 * v_release
+let hold_10pct = -1
 meas tran hold_10pct when vgs=$&v_limit fall=1
-let hold_us = (hold_10pct - 2.2e-6) * 1e6
-echo "hold_10pct_us = $&hold_us"
+if hold_10pct > 0
+  let hold_us = (hold_10pct - 2.2e-6) * 1e6
+  echo "hold_10pct_us = $&hold_us"
+else
+  echo "hold_on: the droop stays under 10 % for 2 ms"
+end
 .endc
 .end

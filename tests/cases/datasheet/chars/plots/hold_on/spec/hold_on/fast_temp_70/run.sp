@@ -1,0 +1,2 @@
+* run at fast, 70 C
+.include cells.spice

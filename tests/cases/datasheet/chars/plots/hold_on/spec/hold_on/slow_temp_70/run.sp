@@ -1,0 +1,2 @@
+* run at slow, 70 C
+.include cells.spice

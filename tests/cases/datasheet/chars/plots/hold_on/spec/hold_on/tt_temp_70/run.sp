@@ -1,0 +1,2 @@
+* run at tt, 70 C
+.include cells.spice

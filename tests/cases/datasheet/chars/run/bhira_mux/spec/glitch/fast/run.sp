@@ -1,0 +1,2 @@
+* run at fast
+.include cells.spice

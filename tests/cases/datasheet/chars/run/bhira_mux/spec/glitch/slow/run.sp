@@ -1,0 +1,2 @@
+* run at slow
+.include cells.spice

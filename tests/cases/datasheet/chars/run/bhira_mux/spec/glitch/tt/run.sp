@@ -1,0 +1,2 @@
+* run at tt
+.include cells.spice
