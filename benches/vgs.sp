@@ -11,9 +11,10 @@ VHV VHV 0 {vhv}
 VDD VDD 0 {vdd}
 
 * sequencer pulses through kit buffers
-* Reset at 1 us, static select at 2 us and deselect at 10 us, dynamic select at 14 us.
+* Reset at 1 us, static select at 2 us and deselect at 10 us, dynamic select at 14 us
+* and deselect at 21 us.
 VSETIN SETIN 0 PWL(0 0 2000n 0 2001n {vdd} 2180n {vdd} 2181n 0 14000n 0 14001n {vdd} 14180n {vdd} 14181n 0)
-VRSTIN RSTIN 0 PWL(0 0 1000n 0 1001n {vdd} 1040n {vdd} 1041n 0 10000n 0 10001n {vdd} 10040n {vdd} 10041n 0)
+VRSTIN RSTIN 0 PWL(0 0 1000n 0 1001n {vdd} 1040n {vdd} 1041n 0 10000n 0 10001n {vdd} 10040n {vdd} 10041n 0 21000n 0 21001n {vdd} 21040n {vdd} 21041n 0)
 VHONIN HONIN 0 PWL(0 0 2180n 0 2181n {vdd} 9980n {vdd} 9981n 0)
 VHOFFIN HOFFIN 0 PWL(0 0 10040n 0 10041n {vdd} 13980n {vdd} 13981n 0)
 XBSET SETIN 0 0 VDD VDD SET sky130_fd_sc_hd__buf_2
@@ -31,9 +32,9 @@ XCORE XDCR BUS SET RST HON HOFF NBIAS VHV VDD 0 bhira_core
 
 .control
 set num_threads=1
-save v(xcore.g) v(xcore.gb) v(xcore.d) v(xcore.cs) v(XDCR) v(BUS)
-echo "vgs: transient to 21 us"
-tran 1n 21u
+save v(xcore.g) v(xcore.gb) v(xcore.d) v(xcore.cs) v(XDCR) v(BUS) v(VHV)
+echo "vgs: transient to 24 us"
+tran 1n 24u
 let vgs = v(xcore.g) - v(xcore.cs)
 let vgbs = v(xcore.gb) - v(xcore.cs)
 let vds = v(xcore.d) - v(xcore.cs)
@@ -60,7 +61,8 @@ if g_static > 1e29 | g_dynamic > 1e29 | gb_peak > 1e29 | d_peak > 1e29 | gd_peak
 end
 let g_peak = max(g_static, g_dynamic)
 
-* other island gates: MN1 (GB-CS), the clamp's top device (D-CS) and the peak-hold pfet (G-D)
+* other island gates: MN1 and MN4 (GB-CS), the clamp's top device, MN3 and the restore device
+* (D-CS) and the peak-hold diode (D-G)
 let island = max(max(gb_peak, d_peak), gd_peak)
 echo "g_static_v = $&g_static"
 echo "g_dynamic_v = $&g_dynamic"
@@ -71,6 +73,51 @@ echo "d_cs_v = $&d_peak"
 echo "g_d_v = $&gd_peak"
 echo "island_v = $&island"
 echo "max_v = $&g_peak"
+
+* island junctions over every edge
+* An island n+ node below CS forward-biases its junction into the p-well, the emitter of the
+* kit's npn_05v5 whose collector is the deep n-well. A p+ cascode drain above VHV does the same
+* to the vertical pnp of its n-well. A reverse-biased junction counts as no forward bias.
+let below_d = v(xcore.cs) - v(xcore.d)
+let below_g = v(xcore.cs) - v(xcore.g)
+let below_gb = v(xcore.cs) - v(xcore.gb)
+let above_d = v(xcore.d) - v(VHV)
+let above_gb = v(xcore.gb) - v(VHV)
+let below_d_peak = 1e30
+let below_g_peak = 1e30
+let below_gb_peak = 1e30
+let above_d_peak = 1e30
+let above_gb_peak = 1e30
+meas tran below_d_peak max below_d from=1.9u to=24u
+meas tran below_g_peak max below_g from=1.9u to=24u
+meas tran below_gb_peak max below_gb from=1.9u to=24u
+meas tran above_d_peak max above_d from=1.9u to=24u
+meas tran above_gb_peak max above_gb from=1.9u to=24u
+if below_d_peak > 1e29 | below_g_peak > 1e29 | below_gb_peak > 1e29 | above_d_peak > 1e29 | above_gb_peak > 1e29
+  echo "vgs: a junction measure did not run"
+  quit 1
+end
+
+* report each as a magnitude
+let below_cs = 0
+let below_d_peak = max(below_d_peak, 0)
+echo "cs_above_d_v = $&below_d_peak"
+let below_cs = max(below_cs, below_d_peak)
+let below_g_peak = max(below_g_peak, 0)
+echo "cs_above_g_v = $&below_g_peak"
+let below_cs = max(below_cs, below_g_peak)
+let below_gb_peak = max(below_gb_peak, 0)
+echo "cs_above_gb_v = $&below_gb_peak"
+let below_cs = max(below_cs, below_gb_peak)
+let junction_fwd = below_cs
+let above_d_peak = max(above_d_peak, 0)
+echo "d_above_vhv_v = $&above_d_peak"
+let junction_fwd = max(junction_fwd, above_d_peak)
+let above_gb_peak = max(above_gb_peak, 0)
+echo "gb_above_vhv_v = $&above_gb_peak"
+let junction_fwd = max(junction_fwd, above_gb_peak)
+echo "below_cs_v = $&below_cs"
+echo "junction_fwd_v = $&junction_fwd"
 
 * keep the gate-source waveform for the datasheet
 set wr_singlescale

@@ -9,9 +9,8 @@ XCLD D CS bhira_clamp
 XCLGB GB CS bhira_clamp
 
 * common source tie
-* About 1 Mohm from BUS keeps the floating CS at the bus level while the switch is off.
-* Without it the small surplus of the hold-off push walks the island, and the element
-* with it, by tens of mV over 100 us.
+* About 1 Mohm from BUS feeds the floating CS while the switch is off. The hold-off pull exceeds
+* the push, and without the tie the difference would walk the island, and the element with it.
 * 18 straight bars of 60 um in series
 XRCS1 BUS RCS1 VSS sky130_fd_pr__res_high_po_0p35 l=60
 XRCS2 RCS1 RCS2 VSS sky130_fd_pr__res_high_po_0p35 l=60
@@ -30,9 +29,23 @@ XRCS14 RCS13 RCS14 VSS sky130_fd_pr__res_high_po_0p35 l=60
 XRCS15 RCS14 RCS15 VSS sky130_fd_pr__res_high_po_0p35 l=60
 XRCS16 RCS15 RCS16 VSS sky130_fd_pr__res_high_po_0p35 l=60
 XRCS17 RCS16 RCS17 VSS sky130_fd_pr__res_high_po_0p35 l=60
-XRCS18 RCS17 CS VSS sky130_fd_pr__res_high_po_0p35 l=60
-* The capacitor slows the tie to about 0.5 us, so CS cannot follow a blocked burst above
-* the element and forward-bias M1's body diode.
+XRCS18 RCS17 RT VSS sky130_fd_pr__res_high_po_0p35 l=60
+
+* tie limiter
+* The tie feeds CS only while CS sits a threshold under the element, so a blocked burst cannot
+* lift CS into M1's body diode and pump the element. The limiter sits in the substrate with its
+* body on VSS, because RT lags CS on every edge while the switch is on and, inside the p-well,
+* would forward-bias into CS. The tie's resistance sets its current, so it is minimum size.
+XMT RT XDCR CS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* common source restore
+* A blocked burst or the limiter leaves CS up to 1.3 V under the bus. D rises a threshold
+* ahead of G at each select, so this device brings CS to the bus level from the stiff bus before
+* the channels open, and the element supplies none of it. At w=2 it closes a 1.3 V offset in a
+* few nanoseconds once D clears its threshold.
+XMR BUS D CS CS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* CS holds its level against the charge that the set pull draws at its first edge.
 XCCS CS VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 .ends bhira_core

@@ -61,9 +61,12 @@ XRSL4 SLR4 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 XMSL5 SLA NBIAS SLR5 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
 XRSL5 SLR5 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 
-* set pull cascodes from GB
+* set pull cascodes from CS
+* The pull draws on CS, not on GB. At each SET edge the leg drains charge up from the cascode,
+* and drawn from GB that charge took GB 0.7 V below CS, into the npn of its n+ in the p-well.
+* MN3 turns the latch over from D instead.
 XCSL1 SLB SET SLA VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XCSL2 GB VMID SLB VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCSL2 CS VMID SLB VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reset push legs
 * every push has a pull of the same leg count, so the island ends each pulse with no net charge
@@ -78,8 +81,7 @@ XRRP4 RPR4 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 
 * hold-off push leg
 * R_S is four narrow bars, eight times the unit's, for a fifth of the unit current. Whatever the
-* hold-off push and pull differ by leaves through the CS tie and offsets CS from the bus, so both
-* are kept small.
+* hold-off push and pull differ by must leave the island, so both are kept small.
 XMFP FPA NBIAS FPR1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
 XRFP1 FPR1 FPR2 VSS sky130_fd_pr__res_high_po_0p35 l=60
 XRFP2 FPR2 FPR3 VSS sky130_fd_pr__res_high_po_0p35 l=60
@@ -114,12 +116,14 @@ XRRL3 RLR3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 XMRL4 RLA NBIAS RLR4 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
 XRRL4 RLR4 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 
-* hold-off pull leg, the push leg's twin
+* hold-off pull leg
+* Three bars against the push's four, so the pull exceeds the push by about a third at every
+* seed and the difference always enters CS through the tie limiter. A surplus into the island
+* would have no way out but the switch channels, half of it into the element.
 XMFL FLA NBIAS FLR1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
 XRFL1 FLR1 FLR2 VSS sky130_fd_pr__res_high_po_0p35 l=60
 XRFL2 FLR2 FLR3 VSS sky130_fd_pr__res_high_po_0p35 l=60
-XRFL3 FLR3 FLR4 VSS sky130_fd_pr__res_high_po_0p35 l=60
-XRFL4 FLR4 VSS VSS sky130_fd_pr__res_high_po_0p35 l=60
+XRFL3 FLR3 VSS VSS sky130_fd_pr__res_high_po_0p35 l=60
 
 * reset pull cascodes from G
 XCRL1 RLB RST RLA VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
@@ -127,14 +131,22 @@ XCFL1 RLB HOFF FLA VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4
 XCRL2 G VMID RLB VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * peak-hold diode D to G
-* Its own n-well outside the deep n-well is tied to G, not D. With the well on D the
-* G-side junction turns on as soon as D falls back along the clamp after the set pulse,
-* and the gate follows D down.
-XDG G G D G sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* An nfet in the switch p-well, so D and G stay above its body and no junction of the diode
+* forward-biases. The pfet it replaces had its p+ on D in an n-well on G over the substrate, a
+* vertical pnp that sent most of the set push to the substrate. The body effect puts G about
+* 1.3 V under D, against 1 V for the pfet. Same size as the pfet it replaces.
+XDG D D G CS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * latch in the switch p-well
+* MN1 finishes the gate discharge after the 40 ns reset pulse and then feeds the rest of the
+* reset pull from CS. At l=1 it keeps G within 0.25 V of CS while it does.
+XMN1 G GB CS CS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 * MN2 is weaker than the reset push, so GB rises while G is still high.
-* MN1 finishes the gate discharge after the 40 ns reset pulse.
-XMN1 G GB CS CS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMN2 GB G CS CS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* MN3 pulls GB to CS as soon as the set push lifts D, so MN1 lets go of G. At l=1 it empties GB
+* within the first 20 ns of the set pulse at slow.
+XMN3 GB D CS CS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* MN4 holds D, and with it MN3 and the core's restore device, at CS while the switch is off.
+* At l=20 it passes under half of the slow set push, so D still rises at once.
+XMN4 D GB CS CS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
 .ends bhira_driver
