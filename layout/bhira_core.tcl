@@ -18,6 +18,12 @@ proc riser {x y_pad y_track} {
     um_via3 $x $y_track
 }
 
+# Drop a met4 track onto a met2 strap
+proc drop {x y} {
+    um_via3 $x $y 0.5
+    um_via2 $x $y
+}
+
 proc draw_core {} {
     global island_x island_y island_box
 
@@ -26,30 +32,30 @@ proc draw_core {} {
     # met4 tracks, and the island sits at the north-east with the tie below it.
     set mirrors_x 9.17
     set mirrors_y 98.2
+    set core_top [expr {$mirrors_y + 16.335}]
     set island_x 66.6
-    set island_y 86.0
-    set tie_x 75.685
-    set tie_y 52.145
 
+    # Draw the blocks, the island first so that the tie can sit right under it
     draw_island
-    draw_legs
-    draw_mirrors
-    draw_tie $tie_x $tie_y
     load bhira_island
     select top cell
     set island_box [sky130::getbox]
+    lassign $island_box x0 y0 x1 y1
+    set island_y [expr {$core_top - ($y1 - $y0)}]
+    set tie_x [expr {$island_x + ($x1 - $x0) / 2.0}]
+    set tie_y [expr {$island_y - 0.9 - 32.855}]
+    draw_legs
+    draw_mirrors
+    draw_tie $tie_x $tie_y
 
-    load bhira_core
-    um_box -1000 -1000 1000 1000
-    select area
-    delete
-    select clear
+    # Place the blocks in an empty core cell
+    um_clear_cell bhira_core
     foreach {cell x y} [list bhira_legs 0 0 bhira_tie 0 0 bhira_mirrors $mirrors_x $mirrors_y] {
         magic::box values 0 0 0 0
         getcell $cell child 0 0 parent ${x}um ${y}um
     }
 
-    # Turn the island half round, so BUS faces east, XDCR west and its pads south
+    # Turn the island half round, so BUS faces east and XDCR west
     magic::box values 0 0 0 0
     set instance [getcell bhira_island child 0 0 parent 0um 0um]
     select cell $instance
@@ -63,17 +69,15 @@ proc draw_core {} {
     um_device XCVT sky130_fd_pr__cap_mim_m3_1 22.0 78.9 w 6 l 6
     um_device XCCS sky130_fd_pr__cap_mim_m3_1 56.0 74.8 w 16 l 16
 
-    # Island pads after the turn
-    set pad_v 27.42
-    foreach {net u} {D 3.405 G 5.97 CS 8.87 GB 11.77 VHV 15.27} {
-        set pad($net) [lindex [island_point $u $pad_v] 0]
+    # Find the island's straps and pads after the turn
+    foreach {net u} {D 3.405 G 7.225 CS 8.87 GB 14.335 VHV 16.255} {
+        set strap($net) [lindex [island_point $u 0] 0]
     }
-    set pad_y [lindex [island_point 0 $pad_v] 1]
     lassign [island_point 0.8 5.775] bus_x bus_y
     lassign [island_point 16.94 7.355] xdcr_x xdcr_y
 
-    # Channel between the legs and the mirrors
-    # Each net owns one met4 track, and G and GB run between CS tracks.
+    # Space the met4 tracks of the channel between the legs and the mirrors
+    # Each net owns one track, and G and GB run between CS tracks.
     set legs_pad 91.6
     set mirror_pad [expr {$mirrors_y + 0.7}]
     set pitch 0.8
@@ -95,37 +99,61 @@ proc draw_core {} {
     um_wire m3 0.4 22.0 84.0 29.0 84.0
     um_wire m3 0.4 22.0 80.0 22.0 84.0
 
-    # Run G, GB and D to the island
+    # Run G, GB and D to the island, where each track drops onto its met2 strap
     riser 46.255 $legs_pad [dict get $track G]
-    um_wire m4 0.4 46.255 [dict get $track G] $pad(G) [dict get $track G]
-    riser $pad(G) $pad_y [dict get $track G]
-    riser 23.905 $legs_pad [dict get $track GB]
+    um_wire m4 0.4 46.255 [dict get $track G] $strap(G) [dict get $track G]
     riser 45.715 $mirror_pad [dict get $track GB]
-    um_wire m4 0.4 23.905 [dict get $track GB] $pad(GB) [dict get $track GB]
-    riser $pad(GB) $pad_y [dict get $track GB]
+    um_wire m4 0.4 45.715 [dict get $track GB] $strap(GB) [dict get $track GB]
     riser 22.265 $mirror_pad [dict get $track D]
-    um_wire m4 0.4 22.265 [dict get $track D] $pad(D) [dict get $track D]
-    riser $pad(D) $pad_y [dict get $track D]
+    um_wire m4 0.4 22.265 [dict get $track D] $strap(D) [dict get $track D]
+    foreach net {G GB D} {
+        drop $strap($net) [dict get $track $net]
+    }
 
     # Run the CS shields from the island to the west end of D
+    # The set pull cascode drains to CS from the legs' pad under them.
     foreach net {CS0 CS1 CS2} {
         set y [dict get $track $net]
-        um_wire m4 0.4 21.5 $y $pad(CS) $y
-        riser $pad(CS) $pad_y $y
+        um_wire m4 0.4 21.5 $y $strap(CS) $y
+        drop $strap(CS) $y
     }
+    riser 23.905 $legs_pad [dict get $track CS1]
 
     # Join XCCS to the CS shield
     um_wire m4 0.4 62.5 74.8 62.5 [dict get $track CS0]
 
-    # Join the tie to CS and BUS
-    set cs_bar [expr {$tie_x - 7.11}]
+    # Place the tie limiter in the substrate by XDCR, tied to the mirrors' VSS ring
+    # It sits by the island's XDCR pad rather than by the tie, so XDCR never crosses the
+    # channel, and the tie's end RT comes up to it instead.
+    set limiter_x 62.8
+    set limiter_y 103.8
+    um_device XMT sky130_fd_pr__nfet_g5v0d10v5 $limiter_x $limiter_y w 1 l 1 guard 1
+    um_rect li [expr {$mirrors_x + 49.5}] [expr {$limiter_y - 0.3}] \
+        [expr {$limiter_x - 1.4}] [expr {$limiter_y + 0.3}]
+
+    # Take its gate from XDCR and its source from CS
+    um_via3 $limiter_x $xdcr_y 0.5
+    um_via2 $limiter_x $xdcr_y
+    um_via1 $limiter_x $xdcr_y
+    um_wire m1 0.3 $limiter_x [expr {$limiter_y + 0.8}] $limiter_x $xdcr_y
+    set source [expr {$limiter_x - 0.645}]
+    set drain [expr {$limiter_x + 0.645}]
+    riser $source $limiter_y [dict get $track CS2]
+    um_via2 $source $limiter_y
+    um_via1 $source $limiter_y
+
+    # Run RT from its drain down past the island to the last tie bar
+    set rt_bar [expr {$tie_x - 7.11}]
     set bus_bar [expr {$tie_x - 7.11 + 0.83 * 17}]
     set head [expr {$tie_y + 31.0}]
-    um_via1 $cs_bar $head
-    um_wire m2 0.3 $cs_bar $head $cs_bar 85.5
-    um_wire m2 0.3 $cs_bar 85.5 $pad(CS) 85.5
-    um_via2 $pad(CS) 85.5
-    um_wire m3 0.4 $pad(CS) 85.5 $pad(CS) $pad_y
+    set rt_x 66.0
+    um_via1 $drain $limiter_y
+    um_wire m2 0.3 $drain $limiter_y $rt_x $limiter_y
+    um_wire m2 0.3 $rt_x $limiter_y $rt_x $head
+    um_wire m2 0.3 $rt_x $head $rt_bar $head
+    um_via1 $rt_bar $head
+
+    # Join the tie to BUS
     um_via1 $bus_bar $head
     um_wire m2 0.3 $bus_bar $head $bus_x $head
     um_via2 $bus_x $head
@@ -135,13 +163,13 @@ proc draw_core {} {
     # Run XDCR west over a VSS strip across the mirrors
     um_via3 $xdcr_x $xdcr_y
     um_wire m4 0.4 0.6 $xdcr_y $xdcr_x $xdcr_y
-    um_wire m3 1.6 0.4 $xdcr_y [expr {$xdcr_x - 2.4}] $xdcr_y
+    um_wire m3 1.6 0.8 $xdcr_y [expr {$mirrors_x + 50.0}] $xdcr_y
     um_pin XDCR m4 0.6 $xdcr_y 0.4
 
-    # Run VHV from the capacitors and the mirrors to the island
-    set y [dict get $track VHV]
+    # Run VHV from the capacitors and the mirrors to the island's n-tap ring
     # Each capacitor brings its bottom plate up to met4 on its east side, so the
     # top plates are joined above the capacitors, and the riser starts clear of them.
+    set y [dict get $track VHV]
     set over 83.0
     um_wire m4 0.4 11.0 81.0 11.0 $over
     um_wire m4 0.4 11.0 $over 21.27 $over
@@ -151,8 +179,9 @@ proc draw_core {} {
     um_wire m3 0.44 17.5 84.0 17.5 $y
     um_via3 17.5 $y
     riser [expr {$mirrors_x + 23.4}] $mirror_pad $y
-    riser $pad(VHV) $pad_y $y
-    um_wire m4 0.4 17.5 $y $pad(VHV) $y
+    um_wire m4 0.4 17.5 $y $strap(VHV) $y
+    um_li_via1 $strap(VHV) $y
+    drop $strap(VHV) $y
     um_pin VHV m4 40.0 $y 0.4
 
     # Join the VSS taps of every block
@@ -163,7 +192,7 @@ proc draw_core {} {
     um_rect m1 64.6 39.8 68.0 40.2
     um_via1 65.0 70.0
     um_via2 65.0 70.0
-    um_rect li 79.0 84.75 79.4 86.4
+    um_rect li 79.0 [expr {$tie_y + 32.6}] 79.4 [expr {$island_y + 0.4}]
     um_via1 0.36 50.0
     um_via2 0.36 50.0
     um_pin VSS m3 0.6 50.0

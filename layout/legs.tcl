@@ -1,4 +1,5 @@
 # bhira-mux pulse legs
+
 namespace eval legs {}
 
 # Paint a vertical met1 strip of width 0.23 from y1 to y2
@@ -127,8 +128,10 @@ proc draw_legs {} {
         }
     }
 
-    # Chain the four hold-off bars in series
+    # Chain the hold-off bars in series
     # The chain ends on top of the fourth bar, so its ground runs down to the rail in met2.
+    # The pull leg uses three bars. Its third bar grounds at the foot with the fourth,
+    # which stays in place shorted, so both legs keep the same cell.
     foreach slot $slots {
         lassign $slot net bar gate drain
         if {$net ni $holdoff} continue
@@ -138,8 +141,11 @@ proc draw_legs {} {
         }
         foreach {a b} [list [lindex $heads 0] [lindex $heads 1] \
                 [lindex $heads 2] [lindex $heads 3]] {
-            um_rect m1 [expr {$a - 0.125}] [expr {$bar_bottom + 0.03}] \
-                [expr {$b + 0.125}] [expr {$bar_bottom + 2.135}]
+            set foot [expr {$bar_bottom + 0.03}]
+            if {$net eq "FLA" && $a == [lindex $heads 2]} {
+                set foot $rail_bottom
+            }
+            um_rect m1 [expr {$a - 0.125}] $foot [expr {$b + 0.125}] [expr {$bar_bottom + 2.135}]
         }
         um_rect m1 [expr {[lindex $heads 1] - 0.125}] [expr {$bar_top - 2.135}] \
             [expr {[lindex $heads 2] + 0.125}] [expr {$bar_top - 0.03}]
@@ -256,7 +262,7 @@ proc draw_legs {} {
         XCSP2 4 0.5 1 12.0  L VMID SPB SPC
         XCSP3 4 0.5 1 13.6  L VTOP SPC SPD
         XCSL1 4 2   2 19.9  O SET  SLA SLB
-        XCSL2 4 0.5 1 23.4  L VMID SLB GB
+        XCSL2 4 0.5 1 23.4  L VMID SLB CS
         XCFP1 2 2   1 31.6  R HOFF FPA FPB
         XCFP2 1 0.5 1 34.0  L VMID FPB FPC
         XCFP3 1 0.5 1 35.6  L VTOP FPC FPD
@@ -268,7 +274,7 @@ proc draw_legs {} {
         XCRP3 4 0.5 1 54.35 L VTOP RPC RPD
         XCVM  1 0.5 1 61.4  R VDD  MVA VMID
     }
-    set outputs {SPD GB RPD G FPD}
+    set outputs {SPD CS RPD G FPD}
     set tracks {VTOP VMID SET HON RST HOFF VDD}
 
     # Space the gate tracks 0.6 um apart from the gate contacts down

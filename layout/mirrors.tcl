@@ -99,16 +99,12 @@ proc mirrors::bridge {first second y} {
 proc draw_mirrors {} {
     # Start from an empty cell
     # Drawing over a copy already in memory or on disk would double every device.
-    load bhira_mirrors
-    um_box -1000 -1000 1000 1000
-    select area
-    delete
-    select clear
+    um_clear_cell bhira_mirrors
 
     # Set the row heights
     # Row A holds the set and reset mirrors with the hold-off quad between them,
     # row B the hold-off cascode. The bias chain sits 2 um higher in row C, because
-    # its wells are not on VHV.
+    # three of its wells are not on VHV.
     set row_a 5.285
     set quad_low 3.565
     set quad_high 7.035
