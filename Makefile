@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/bhira_mux.toml
 CORE_CONFIG := signoff/bhira_core.toml
 BIAS_CONFIG := signoff/bhira_bias.toml
-BENCHES := ron glitch isolation vgs droop ton iq scan scan_long startup model clamp_iv latch pushpull core_ron
+BENCHES := ron glitch glitch_history isolation isolation_band vgs droop ton iq scan scan_long startup deselect_delay model clamp_iv latch pushpull bipolar core_ron core_cap bias_startup
 CORNERS := tt slow fast
 BENCH ?= glitch
 SAMPLES ?= 0
@@ -83,7 +83,7 @@ rtl: netlist
 	tclsh tests/rtl/bench.tcl
 
 # One bench at one corner
-SIM_CONFIG = $(if $(filter core_ron,$(BENCH)),$(CORE_CONFIG),$(CONFIG))
+SIM_CONFIG = $(if $(filter core_ron core_cap,$(BENCH)),$(CORE_CONFIG),$(if $(filter bias_startup,$(BENCH)),$(BIAS_CONFIG),$(CONFIG)))
 
 sim: check-input all
 	signoff sim $(SIM_CONFIG) $(BENCH) --corner $(CORNER_RUN) $(AT) --samples $(SAMPLES) --out build/sim/$(BENCH)

@@ -1510,9 +1510,21 @@ proc datasheet::markdown {facts} {
 }
 
 # Results table of the README, one column a corner
+# Number of a source in the README's legend, added on first use
+proc datasheet::source_key {list_name source} {
+    upvar 1 $list_name sources
+    set index [lsearch -exact $sources $source]
+    if {$index < 0} {
+        lappend sources $source
+        set index [expr {[llength $sources] - 1}]
+    }
+    return "([expr {$index + 1}])"
+}
+
 proc datasheet::readme_table {results spec words} {
     variable corners
     set rows {}
+    set sources {}
     foreach result $results {
         if {[dict get $result stretch]} { continue }
         if {![dict get $result measured]} {
@@ -1520,7 +1532,7 @@ proc datasheet::readme_table {results spec words} {
             continue
         }
         set cells [lmap corner $corners {corner_cell $result $corner}]
-        lappend rows [list [dict get $result label] [dict get $result limit_text] {*}$cells [dict get $result source]]
+        lappend rows [list [dict get $result label] [dict get $result limit_text] {*}$cells [source_key sources [dict get $result source]]]
 
         # CPU time of the scans, printed by their post script
         if {[dict get $result name] in {scan scan_long}} {
@@ -1535,7 +1547,7 @@ proc datasheet::readme_table {results spec words} {
                 lappend cells $cell
             }
             set label [expr {[dict get $result name] eq "scan" ? "short scan CPU time (s)" : "long scan CPU time (s)"}]
-            lappend rows [list $label "" {*}$cells [dict get $result source]]
+            lappend rows [list $label "" {*}$cells [source_key sources [dict get $result source]]]
         }
     }
     set stretch {}
@@ -1545,7 +1557,10 @@ proc datasheet::readme_table {results spec words} {
         set state [expr {[margin [dict get $result sense] [dict get $result limit] $worst] >= 0 ? "met" : "not met"}]
         lappend stretch "[dict get $result label] [dict get $result limit_text] is $state ([number $worst] worst)"
     }
-    set text "Figures of `make test`, $words.\n\n[markdown_table {figure limit tt slow fast source} $rows]"
+    set legend {}
+    set index 0
+    foreach source $sources { lappend legend "([incr index]) $source" }
+    set text "Figures of `make test`, $words. Sources: [join $legend {, }].\n\n[markdown_table {figure limit tt slow fast source} $rows]"
     if {[llength $stretch]} {
         append text "\n\nStretch rows, which gate nothing: [join $stretch {, }]."
     }

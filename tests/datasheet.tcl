@@ -358,3 +358,10 @@ report "datasheet checks of the drawn bias" $ok "got $checks"
 datasheet_fails "drawn block without its area" { datasheet::drawn_checks [json::json2dict [datasheet_case drawn/no_area.json]] bhira_bias }
 datasheet_fails "drawn block without LVS" { datasheet::drawn_checks [json::json2dict [datasheet_case drawn/no_lvs.json]] bhira_bias }
 datasheet_fails "drawn block read as another cell" { datasheet::drawn_checks [json::json2dict [datasheet_case drawn/report.json]] bhira_core }
+
+# Source legend of the README table
+set sources {}
+set keys [list [datasheet::source_key sources "extracted core"] [datasheet::source_key sources model] \
+    [datasheet::source_key sources "extracted core"]]
+set ok [expr {$keys eq {(1) (2) (1)} && $sources eq {{extracted core} model}}]
+report "datasheet README source legend numbers each source once" $ok "got $keys and $sources"
