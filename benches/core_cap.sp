@@ -84,7 +84,7 @@ let off_gate = vgs_off - cs_off
 let on_gate = vgs_on - cs_on
 echo "off_vgs_v = $&off_gate"
 echo "on_vgs_v = $&on_gate"
-if off_gate > 0.5 | on_gate < 3
+if off_gate > 0.5 | on_gate < 2
   echo "core_cap: the switch was not in the intended state"
   quit 1
 end

@@ -58,7 +58,7 @@ if i_off > 1e29 | i_on > 1e29 | ivdd_off > 1e29 | ivdd_on > 1e29 | vgs_off > 1e2
   echo "iq: a measure did not run"
   quit 1
 end
-if vgs_off > 1 | vgs_on < 3
+if vgs_off > 1 | vgs_on < 2
   echo "iq: switch state wrong, vgs off $&vgs_off on $&vgs_on"
   quit 1
 end

@@ -19,7 +19,7 @@ With the n-well of the D-to-G pfet diode on D, the gate lost 0.8 V within 3 us o
 
 Cause: when D falls back along the clamp after the pulse, the junction between the diode's p+ on G and its n-well on D is forward biased, so G discharges into D.
 
-Fix: the diode's n-well is tied to G. Droop at 70 C is now 2.0 to 2.4 %.
+Fix: the diode's n-well is tied to G. Droop at 70 C was then 2.0 to 2.4 % on the first cut's schematic. The pfet diode has since been replaced by an nfet in the island p-well (see Peak-hold pfet was a vertical pnp).
 
 Held gate drained at 70 C
 -------------------------
@@ -46,7 +46,7 @@ With CS floating in static off, the small hold-off surplus moved the element by 
 
 Cause: CS has no DC path while both channels are off.
 
-Fix: 1 Mohm of res_high_po from BUS to CS and 0.5 pF of MIM from CS to VSS.
+Fix: 1 Mohm of res_high_po from BUS to CS and 0.5 pF of MIM from CS to VSS. Bursts below about 2 MHz still pumped the element through that tie, so it now ends in a limiter (see Blocked bursts pumped the off element).
 
 Parasitic junction model broke current balance
 ----------------------------------------------
@@ -180,3 +180,74 @@ The review of the first cut (schematic) found GB below 1 V within about 100 us a
 Cause: not traced. The extracted core differs from the schematic in the wiring and well capacitance of the island, which is the likely difference, but no run has separated it.
 
 Fix: no circuit change, because the off state rests on G holding no charge, not on GB. G stayed within 15 uV of CS and a blocked burst lifted it at most 0.31 V, and the isolation rows hold at every corner. The README and the datasheet now give the extracted figures in place of the first cut's.
+
+Peak-hold pfet was a vertical pnp
+---------------------------------
+
+With the kit's sky130_fd_pr__pnp_05v5_W0p68L0p68 added at the peak-hold pfet (emitter D, base G, collector VSS), the turn-on time at slow was 350.4 ns against 200 ns and the glitch 12.3 mV at slow and 9.9 mV at tt (design bench benches/design/bipolar.sp on the schematic, with npn devices on D, G, GB, XDCR and BUS as well). GB also went 0.7 V below CS at every set.
+
+Cause: the pfet's p+ on D sits in an n-well on G over the p-substrate. D-G reached about 1 V at every set, so that junction carried most of the push and sent it to the substrate. The set pull dragged GB until its n+ to p-well junction conducted, which is the emitter of an npn whose collector is the deep n-well.
+
+Fix: the peak-hold diode is an nfet_g5v0d10v5 in the island p-well (drain and gate on D, source on G), so every junction on it stays reverse biased. The set pull draws on CS instead of GB. MN3 (gate D) empties GB as soon as the push lifts D, and MN4 (gate GB) holds D at CS while the switch is off. The same design bench now gives 116.0 ns and 2.55 mV at slow, and the junction rows hold on the extracted core. The body effect of the nfet diode keeps G about 1.3 V under D, so the held gate-source voltage fell from about 3.7 V to about 3.1 V and the on-resistance rose by about 14 %.
+
+Kicks at the pull edges
+-----------------------
+
+Pulling GB at set, or D at reset, took each node 0.7 V below CS within 1 to 2 ns (schematic).
+
+Cause: at each edge the drain node of the pull leg charges up through the cascode from the pulled node, about 100 fC, faster than any island device can supply it. 50 to 100 fF more on GB and D did not help.
+
+Fix: the set pull draws on CS, and the reset pull stays on the large G node.
+
+Reset could not flip the latch with every pull on CS
+----------------------------------------------------
+
+With the reset pull also moved to CS, GB reached only 0.6 V above CS (schematic).
+
+Cause: MN3, whose gate is D, was still on and held GB down.
+
+Fix: the reset pull stays on G, and D follows G down through the diode.
+
+Set stalled at slow
+-------------------
+
+With MN4 at L = 10 um holding D against the push, ton was 437 ns at slow. Two MN4 devices of L = 20 um in series put their middle node 0.73 V below CS when GB fell, and MN1 at L = 20 um let the reset pull drag G 0.58 V below CS (schematic).
+
+Fix: MN4 is one device of L = 20 um, MN1 and MN3 are 1 um long.
+
+Blocked bursts pumped the off element
+-------------------------------------
+
+Twenty blocked 8-cycle 4 Vpp bursts at 0.5 MHz left the off element about 1 V off the bus at fast, and the reselect glitch was 1045 mV (benches/glitch_history.sp on the previous schematic). At 0.5 MHz the off-isolation was 28.0 dB at fast.
+
+Cause: CS followed the bus upward through the 0.5 us tie and forward-biased M1's body diode into the element on every positive half-wave, while M2 pulled CS back down on every negative one.
+
+Fix: the tie ends in a limiter, an nfet_g5v0d10v5 in the substrate whose gate is XDCR, so the tie can lift CS only to about a threshold under the element. A tie of 2 or 3 Mohm still pumped the element by 330 and 104 mV at 0.5 MHz, and a 3.2 pF MIM on CS pumped 13 mV and made the select after a burst 64.5 mV, because the restore device could not move 3.5 pC in time. The limiter inside the island was rejected too, because its drain fell 0.66 V below CS on the burst edges of the on state. The limiter only lets current into CS, so the hold-off pull carries three source bars to the push's four and the net hold-off current always leaves the island. With the two balanced, one mismatch seed put the surplus into the island and the element rose 32 mV in 100 us.
+
+Select right after a blocked burst
+----------------------------------
+
+A select 200 ns after a blocked 3.5 MHz burst found CS about 1.1 V below the element and gave 18.4 mV at slow (review of the drawn core, extracted core).
+
+Cause: M2 conducts on each negative half-wave with its gate on CS, and only the slow tie brought CS back, so the channels opened onto a low CS and took the charge to lift it partly from the element.
+
+Fix: a restore device, an island nfet from BUS to CS whose gate is D, conducts as soon as the set push lifts D and brings CS to the bus level from the bus before G reaches the channels' threshold.
+
+Static off drains the element at 70 C
+-------------------------------------
+
+In static off with the bus idle, the element falls 27.5 mV in 2 ms at fast and 0.9 mV at tt (benches/off_drift.sp on the schematic), and the next select puts that on the element.
+
+Cause: the tie limiter holds CS about 1.1 V below the element while the hold-off surplus leaves the island, so M1 has 1.1 V across it with its gate on CS and its subthreshold leakage drains the element's 18.6 pF. The previous tie kept CS at the bus level and the element flat. A native-threshold limiter halved the drift and made the history glitch worse.
+
+Fix: none yet. The own row off_drift holds the drift over 2 ms of static off to the specification's 20 mV glitch limit and is listed in signoff/pending while it is missed.
+
+Model bench failed in a path with capitals
+------------------------------------------
+
+``make model`` counted 64 of 128 scan-line events as errors in a checkout whose path held a capital letter (review of the drawn core).
+
+Cause: ngspice lowercases the text of a .model line, so the absolute d_cosim path of the sequencer named a file that did not exist, and the logic never loaded.
+
+Fix: the model bench writes the path relative to the project root, from which its decks run. The own test tests/cosim_path.tcl runs the sequencer from a folder whose path holds capitals.
+

@@ -41,6 +41,8 @@ module bhira_core(XDCR, BUS, SET, RST, HON, HOFF, NBIAS, VHV, VDD, VSS);
     parameter real c_xdcr_vss = 0.19e-15 from [0:inf);
     parameter real c_bus_vss = 48.3e-15 from [0:inf);
     parameter real r_tie = 1.08e6 from (0:inf);
+    parameter real v_limit = 1.1 from [0:inf);
+    parameter real g_restore = 50e-6 from [0:inf);
     parameter real g_junction = 1e-12 from [0:inf);
 
     real vgs, s_set, s_rst, s_hon, s_hoff, half_vdd;
@@ -131,8 +133,11 @@ module bhira_core(XDCR, BUS, SET, RST, HON, HOFF, NBIAS, VHV, VDD, VSS);
         I(XDCR, cs) <+ g_junction * V(XDCR, cs);
         I(BUS, cs) <+ g_junction * V(BUS, cs);
 
-        // CS tie
-        I(BUS, cs) <+ V(BUS, cs) / r_tie;
+        // restore of cs from the bus while a set pulse runs, ahead of the channels
+        I(BUS, cs) <+ g_restore * s_set * V(BUS, cs);
+
+        // CS tie through its limiter, which conducts only while XDCR stands a threshold above cs
+        I(BUS, cs) <+ V(BUS, cs) / r_tie * 0.5 * (1 + tanh((V(XDCR, cs) - v_limit) / 0.1));
         I(cs, VSS) <+ c_tie * ddt(V(cs, VSS));
     end
 endmodule

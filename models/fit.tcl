@@ -193,14 +193,15 @@ proc fit::least_squares {rows rhs} {
 # Run one drives XDCR and holds BUS, run two the other way round. Each point is a dict
 # of the frequency (Hz) and, as {re im}, the currents into the pins per volt (y11, y21
 # of run one, y12, y22 of run two) and the voltages of cs and g (cs1, g1, cs2, g2).
-# The network has XDCR and BUS to cs (c_xdcr, c_bus with the tie conductance) and to
-# g (c_ov_xdcr, c_ov_bus), g to cs (c_gate with the latch conductance), cs and g to
+# The network has XDCR and BUS to cs (c_xdcr, c_bus with the tie conductance g_tie),
+# the tie limiter's transconductance g_follow (a current from BUS into cs set by XDCR
+# against cs, since the limiter's gate is XDCR), XDCR and BUS to g (c_ov_xdcr, c_ov_bus), g to cs (c_gate with the latch conductance), cs and g to
 # ground (c_cs_total and the given c_couple) and a shunt at each pin. With cs and g
 # probed, every pin current and node balance is linear in these, so a least-squares
 # solve over both runs and every frequency gives them all. A part that comes out
 # below zero is held at zero and the rest are solved again.
 proc fit::offstate {points c_couple} {
-    set names {c_xdcr c_bus g_tie c_cs_total c_ov_xdcr c_ov_bus c_gate g_latch
+    set names {c_xdcr c_bus g_tie g_follow c_cs_total c_ov_xdcr c_ov_bus c_gate g_latch
         c_xdcr_vss c_bus_vss}
     if {[llength $points] < 2} { error "off-state fit needs two frequencies or more" }
     if {![string is double -strict $c_couple] || $c_couple < 0} {
@@ -231,18 +232,18 @@ proc fit::offstate {points c_couple} {
         set equations [list \
             [list [list c_xdcr [cmul $jw [csub $one $cs1]] c_ov_xdcr [cmul $jw [csub $one $g1]] \
                 c_xdcr_vss $jw] $y11 $y11] \
-            [list [list c_bus [cmul $jw $cs1] g_tie $cs1 c_ov_bus [cmul $jw $g1]] \
+            [list [list c_bus [cmul $jw $cs1] g_tie $cs1 g_follow [csub $cs1 $one] c_ov_bus [cmul $jw $g1]] \
                 [cmul $minus $y21] $y21] \
             [list [list c_xdcr [cmul $jw [csub $one $cs1]] c_gate [cmul $jw [csub $g1 $cs1]] \
                 g_latch [csub $g1 $cs1] c_bus [cmul $jw [cmul $minus $cs1]] g_tie [cmul $minus $cs1] \
-                c_cs_total [cmul $jw [cmul $minus $cs1]]] {0 0} $y11] \
+                g_follow [csub $one $cs1] c_cs_total [cmul $jw [cmul $minus $cs1]]] {0 0} $y11] \
             [list [list c_ov_xdcr [cmul $jw [csub $one $g1]] c_ov_bus [cmul $jw [cmul $minus $g1]] \
                 c_gate [cmul $jw [csub $cs1 $g1]] g_latch [csub $cs1 $g1]] \
                 [cmul $couple $g1] $y11] \
-            [list [list c_bus [cmul $jw [csub $one $cs2]] g_tie [csub $one $cs2] \
+            [list [list c_bus [cmul $jw [csub $one $cs2]] g_tie [csub $one $cs2] g_follow [cmul $minus $cs2] \
                 c_ov_bus [cmul $jw [csub $one $g2]] c_bus_vss $jw] $y22 $y22] \
             [list [list c_xdcr [cmul $jw $cs2] c_ov_xdcr [cmul $jw $g2]] [cmul $minus $y12] $y12] \
-            [list [list c_bus [cmul $jw [csub $one $cs2]] g_tie [csub $one $cs2] \
+            [list [list c_bus [cmul $jw [csub $one $cs2]] g_tie [csub $one $cs2] g_follow [cmul $minus $cs2] \
                 c_gate [cmul $jw [csub $g2 $cs2]] g_latch [csub $g2 $cs2] \
                 c_xdcr [cmul $jw [cmul $minus $cs2]] c_cs_total [cmul $jw [cmul $minus $cs2]]] {0 0} $y22] \
             [list [list c_ov_bus [cmul $jw [csub $one $g2]] c_ov_xdcr [cmul $jw [cmul $minus $g2]] \
@@ -283,15 +284,16 @@ proc fit::offstate {points c_couple} {
         }
         if {$lowest eq ""} { break }
         set free [lsearch -all -inline -not -exact $free $lowest]
-        if {$lowest in {g_tie g_latch c_gate c_cs_total}} {
+        if {$lowest in {g_latch c_gate c_cs_total}} {
             error "off-state fit finds no $lowest"
         }
     }
     set result [dict create c_couple $c_couple]
     foreach name $names { dict set result $name 0.0 }
     foreach name $free value $solution { dict set result $name $value }
-    dict set result r_tie [expr {1.0 / [dict get $result g_tie]}]
-    dict unset result g_tie
+    if {[dict get $result g_tie] + [dict get $result g_follow] <= 0} {
+        error "off-state fit finds no tie from BUS to cs"
+    }
     return $result
 }
 

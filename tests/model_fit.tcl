@@ -123,7 +123,7 @@ report "model_fit droop garbled fails" [catch {fit::droop 3.6 abc 100e-6}] "no e
 
 # Off-state network of tests/cases/model_fit/network.sp
 set expected {c_xdcr 8e-15 c_bus 3e-15 c_cs_total 700e-15 c_ov_xdcr 10e-15 c_ov_bus 12e-15
-    c_gate 80e-15 c_couple 10e-15 g_latch 25e-6 c_xdcr_vss 1e-15 c_bus_vss 50e-15 r_tie 1e6}
+    c_gate 80e-15 c_couple 10e-15 g_latch 25e-6 c_xdcr_vss 1e-15 c_bus_vss 50e-15 g_tie 1e-6}
 set ok [expr {![catch {measure::offstate_points $cases/ac_xdcr.txt $cases/ac_bus.txt} read]}]
 if {$ok} {
     lassign $read points c_tie
@@ -133,6 +133,7 @@ if {$ok} {
         dict for {key value} $expected {
             if {![close_to [dict get $network $key] $value 1e-4]} { set ok 0 }
         }
+        if {abs([dict get $network g_follow]) > 1e-10} { set ok 0 }
     }
 }
 report "model_fit off-state network known answer" $ok "got [expr {[info exists network] ? $network : $read}]"
@@ -202,3 +203,10 @@ set ok [expr {![catch {fit::model_card core {vt 0.8 beta 0.0137}} card]
     && $card eq ".model core bhira_core\n+ beta=0.0137\n+ vt=0.8"}]
 report "model_fit model card" $ok "got $card"
 report "model_fit model card garbled value fails" [catch {fit::model_card core {vt none}}] "no error raised"
+
+# Figures of the off-state deck's log
+set ok [expr {![catch {measure::offstate_figure "offstate_vgs 0.01\noffstate_tie_ohm 1.02e6\n" tie_ohm deck} ohm] && $ohm == 1.02e6}]
+report "model_fit off-state tie resistance" $ok "got $ohm"
+report "model_fit missing off-state figure fails" [catch {measure::offstate_figure "offstate_vgs 0.01\n" limit_v deck}] "no error raised"
+report "model_fit negative off-state figure fails" [catch {measure::offstate_figure "offstate_limit_v -1.1\n" limit_v deck}] "no error raised"
+

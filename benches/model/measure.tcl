@@ -184,6 +184,15 @@ proc measure::offstate_vgs {text deck} {
     return $value
 }
 
+# Take one positive "offstate_NAME value" figure of the off-state deck's log
+proc measure::offstate_figure {text name deck} {
+    if {![regexp -line "^offstate_$name (\\S+)\\s*\$" $text -> value] || ![string is double -strict $value]} {
+        error "$deck printed no offstate_$name"
+    }
+    if {$value <= 0} { error "$deck: offstate_$name is $value, not positive" }
+    return $value
+}
+
 # Collect the two AC runs as off-state points, and the tie capacitor (F)
 # A row of the XDCR run holds i(VX), i(VB), v(cs), v(g) and i(VMIM), a row of the BUS
 # run the first four.

@@ -24,6 +24,27 @@ VB BUS 0 DC 2.5 AC 0
 XMIM MIM 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 VMIM MIM 0 DC 0 AC 1
 
+* the CS tie's 18 bars alone, 1 V across them
+VT T0 0 DC 1
+XRT1 T0 T1 0 sky130_fd_pr__res_high_po_0p35 l=60
+XRT2 T1 T2 0 sky130_fd_pr__res_high_po_0p35 l=60
+XRT3 T2 T3 0 sky130_fd_pr__res_high_po_0p35 l=60
+XRT4 T3 T4 0 sky130_fd_pr__res_high_po_0p35 l=60
+XRT5 T4 T5 0 sky130_fd_pr__res_high_po_0p35 l=60
+XRT6 T5 T6 0 sky130_fd_pr__res_high_po_0p35 l=60
+XRT7 T6 T7 0 sky130_fd_pr__res_high_po_0p35 l=60
+XRT8 T7 T8 0 sky130_fd_pr__res_high_po_0p35 l=60
+XRT9 T8 T9 0 sky130_fd_pr__res_high_po_0p35 l=60
+XRT10 T9 T10 0 sky130_fd_pr__res_high_po_0p35 l=60
+XRT11 T10 T11 0 sky130_fd_pr__res_high_po_0p35 l=60
+XRT12 T11 T12 0 sky130_fd_pr__res_high_po_0p35 l=60
+XRT13 T12 T13 0 sky130_fd_pr__res_high_po_0p35 l=60
+XRT14 T13 T14 0 sky130_fd_pr__res_high_po_0p35 l=60
+XRT15 T14 T15 0 sky130_fd_pr__res_high_po_0p35 l=60
+XRT16 T15 T16 0 sky130_fd_pr__res_high_po_0p35 l=60
+XRT17 T16 T17 0 sky130_fd_pr__res_high_po_0p35 l=60
+XRT18 T17 0 0 sky130_fd_pr__res_high_po_0p35 l=60
+
 XBIAS NBIAS VHV VDD 0 bhira_bias
 @CORE@
 
@@ -33,6 +54,14 @@ echo "offstate: operating point"
 op
 let vgs_off = v(@GATE@) - v(@CS@)
 echo "offstate_vgs $&vgs_off"
+let tie_ohm = 1 / abs(i(VT))
+echo "offstate_tie_ohm $&tie_ohm"
+let limit = v(XDCR) - v(@CS@)
+echo "offstate_limit_v $&limit"
+
+* Hold XDCR 2 V above the idle bus for the AC runs, so the tie limiter, whose gate is
+* XDCR, is fully on and the tie is the plain resistor that the network fit expects.
+alter VX dc = 4.5
 echo "offstate: XDCR driven"
 ac lin 40 0.5meg 20meg
 wrdata @XDCR_RUN@ i(VX) i(VB) v(@CS@) v(@GATE@) i(VMIM)

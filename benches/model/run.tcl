@@ -56,7 +56,9 @@ proc core_runs {dir substitutions name probes gate cs} {
     write_deck benches/model/offstate.sp [file join $dir offstate_$name.sp] [concat $substitutions \
         [list @GATE@ $gate @CS@ $cs @XDCR_RUN@ [file join $dir ac_xdcr_$name.txt] \
             @BUS_RUN@ [file join $dir ac_bus_$name.txt]]]
-    measure::offstate_vgs [simulate [file join $dir offstate_$name.sp]] offstate_$name.sp
+    set text [simulate [file join $dir offstate_$name.sp]]
+    measure::offstate_vgs $text offstate_$name.sp
+    return $text
 }
 
 if {[catch {
@@ -103,7 +105,9 @@ if {[catch {
     set transistor [list @PRELOAD@ "" @NETLIST@ ".include $env(SIGNOFF_NETLIST)" \
         @CORE@ "XCORE XDCR BUS SET RST HON HOFF NBIAS VHV VDD 0 bhira_core"]
     puts "model: transistor runs"
-    core_runs $dir [concat $common $transistor] transistor "v(xcore.g) v(xcore.cs)" xcore.g xcore.cs
+    set offstate [core_runs $dir [concat $common $transistor] transistor "v(xcore.g) v(xcore.cs)" xcore.g xcore.cs]
+    set r_tie [measure::offstate_figure $offstate tie_ohm offstate_transistor.sp]
+    set v_limit [measure::offstate_figure $offstate limit_v offstate_transistor.sp]
 
     # Measure the transistor runs
     set waves [measure::read_waves [file join $dir sweep_transistor.txt] {xdcr bus g cs}]
@@ -135,8 +139,8 @@ if {[catch {
     set params [dict create beta [dict get $channel beta] theta [dict get $channel theta] vt $vt \
         vgs_clamp [dict get $gate vgs_clamp] tau_droop $tau \
         i_set [expr {$gate_total * $set_rate}] i_reset [expr {$gate_total * $reset_rate}] \
-        c_cs $c_cs c_tie $c_tie]
-    foreach key {c_xdcr c_bus c_xdcr_vss c_bus_vss c_gate c_couple c_ov_xdcr c_ov_bus g_latch r_tie} {
+        c_cs $c_cs c_tie $c_tie r_tie $r_tie v_limit $v_limit]
+    foreach key {c_xdcr c_bus c_xdcr_vss c_bus_vss c_gate c_couple c_ov_xdcr c_ov_bus g_latch} {
         dict set params $key [dict get $network $key]
     }
 
@@ -249,6 +253,8 @@ puts [format "c_tie_ff = %.2f" [expr {$femto * [dict get $params c_tie]}]]
 puts [format "c_drain_vss_ff = %.3f" [expr {$femto * [dict get $params c_xdcr_vss]}]]
 puts [format "c_bus_vss_ff = %.3f" [expr {$femto * [dict get $params c_bus_vss]}]]
 puts [format "r_tie_kohm = %.1f" [expr {1e-3 * [dict get $params r_tie]}]]
+puts [format "v_limit_v = %.3f" [dict get $params v_limit]]
+puts [format "g_follow_us = %.4f" [expr {1e6 * [dict get $network g_follow]}]]
 puts [format "offstate_error_db = %.3f" $transfer_db]
 puts [format "iso_min_db = %.2f" $iso_min]
 puts [format "iso_min_mhz = %.2f" [expr {$iso_frequency / 1e6}]]

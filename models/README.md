@@ -38,14 +38,14 @@ The gate is the internal node g. A set pulse pushes `i_set` into g and clamps it
 
 The gate has `c_gate` to cs, `c_ov_xdcr` and `c_ov_bus` to the drains and `c_couple` to ground. While the switch is on, cs follows the signal and `c_couple` holds g back, so the held gate-source voltage falls by `c_couple` over the total gate capacitance for every volt of signal. This fall is what makes the on-resistance rise with the signal level.
 
-With the switch off, XDCR and BUS couple to cs through `c_xdcr` and `c_bus`, and cs has `c_tie` (the 16 x 16 um MIM) and `c_cs` to ground. The tie `r_tie` runs from BUS to cs. Each pin also has a shunt to ground (`c_xdcr_vss`, `c_bus_vss`).
+With the switch off, XDCR and BUS couple to cs through `c_xdcr` and `c_bus`, and cs has `c_tie` (the 16 x 16 um MIM) and `c_cs` to ground. The tie `r_tie` runs from BUS to cs through a limiter, which passes current only while XDCR stands more than `v_limit` above cs, as the limiter nfet whose gate is XDCR does. While a set pulse runs, `g_restore` joins cs to BUS, as the restore device whose gate is the drive node does before the channels open. `g_restore` (50 uS) is a fixed value, not fitted. Each pin also has a shunt to ground (`c_xdcr_vss`, `c_bus_vss`).
 
 ## Fit
 
 The model bench (`benches/model/run.tcl`) runs on the extracted core at each corner:
 
 - the on-resistance sweep of the ron testbench, with a test current of +/-100 uA at signal levels of 0.5 to 4.5 V in static mode, dynamic mode and 200 us later
-- two AC runs from 0.5 to 20 MHz with the switch held off, one driving XDCR and one driving BUS, with cs and g probed, and a lone tie capacitor of the same size
+- two AC runs from 0.5 to 20 MHz with the switch held off, one driving XDCR and one driving BUS, with cs and g probed, and a lone tie capacitor of the same size. XDCR is held 2 V above the idle bus for these runs, so the limiter is fully on and the tie acts as a resistor. The same deck first solves the operating point at the idle bus level, where XDCR minus cs gives `v_limit`, and it runs the 18 tie bars alone with 1 V across them for `r_tie`
 
 `fit.tcl` turns these into parameters:
 
@@ -56,7 +56,8 @@ The model bench (`benches/model/run.tcl`) runs on the extracted core at each cor
 | `c_couple` | the fall of that line per volt of signal, with the gate capacitances of the off-state fit |
 | `tau_droop` | held gate-source voltage at 2.5 V after the dynamic sweep and 177 us later |
 | `i_set`, `i_reset` | gate slew between 20 and 80 % of the set and reset edges, times the total gate capacitance |
-| `c_xdcr`, `c_bus`, `c_ov_xdcr`, `c_ov_bus`, `c_gate`, `g_latch`, `c_cs`, `r_tie`, pin shunts | one least-squares solve of both AC runs over every frequency, with any part that comes out negative held at zero |
+| `c_xdcr`, `c_bus`, `c_ov_xdcr`, `c_ov_bus`, `c_gate`, `g_latch`, `c_cs`, pin shunts | one least-squares solve of both AC runs over every frequency, with any part that comes out negative held at zero; the solve also takes the tie's conductance and the limiter's transconductance from XDCR, which only keep the other parts clean |
+| `r_tie`, `v_limit` | the lone tie bars, and XDCR minus cs at the idle operating point in static off |
 | `c_tie` | the lone tie capacitor |
 
 `vt` (0.8 V), `vgs_floor`, `i_hon`, `i_hoff`, `i_latch` and `vgs_latch` keep the defaults in `bhira_core.va`. The defaults of the fitted parameters are the tt fit.
