@@ -29,7 +29,7 @@ all: netlist cosim layout
 # Core and bias layouts from the kit's device generators
 layout: $(CORE_GDS) $(BIAS_GDS)
 
-$(CORE_GDS): layout/draw.tcl layout/island.tcl layout/legs.tcl layout/mirrors.tcl layout/bhira_core.tcl
+$(CORE_GDS): layout/draw.tcl layout/island.tcl layout/legs.tcl layout/mirrors.tcl layout/keeper.tcl layout/bhira_core.tcl
 	@echo "drawing the core"
 	@mkdir -p build/layout
 	@rm -f $@

@@ -48,4 +48,19 @@ XMR BUS D CS CS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 * CS holds its level against the charge that the set pull draws at its first edge.
 XCCS CS VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
+* element keeper
+* The one-way tie gives the off element no DC path, so M1's leakage and the island's walk it
+* off the bus over milliseconds. About 4 Mohm holds it within a few mV of the bus in both off
+* modes and still leaves 46 dB of isolation at 0.5 MHz. res_xhigh_po keeps it to nine 60 um
+* bars; its temperature coefficient is lost in ngspice, which matters little here.
+XRK1 BUS RK1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=60
+XRK2 RK1 RK2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=60
+XRK3 RK2 RK3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=60
+XRK4 RK3 RK4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=60
+XRK5 RK4 RK5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=60
+XRK6 RK5 RK6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=60
+XRK7 RK6 RK7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=60
+XRK8 RK7 RK8 VSS sky130_fd_pr__res_xhigh_po_0p35 l=60
+XRK9 RK8 XDCR VSS sky130_fd_pr__res_xhigh_po_0p35 l=60
+
 .ends bhira_core

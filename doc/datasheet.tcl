@@ -9,8 +9,8 @@ namespace eval datasheet {
 
     # Rows in the order of the tables, with short names
     variable order {
-        ron ron_stretch glitch glitch_stretch glitch_mismatch glitch_history isolation isolation_band
-        vgs island_gate junction_forward island_below_cs droop ton deselect_delay iq_static iq_mismatch
+        ron ron_stretch glitch glitch_stretch glitch_mismatch glitch_history off_drift off_reselect
+        off_reselect_hot isolation isolation_band vgs island_gate junction_forward island_below_cs droop ton deselect_delay iq_static iq_mismatch
         scan scan_long startup powerup_off model_ron model_ron_max model_isolation model_scanline
         rtl_failures rtl_reset_unknowns flow_setup_slow flow_hold_slow flow_setup_fast flow_hold_fast
         flow_violations core_ron core_bus_cap bias_startup
@@ -22,6 +22,9 @@ namespace eval datasheet {
         glitch_stretch "peak glitch, stretch"
         glitch_mismatch "peak glitch, %d mismatch samples"
         glitch_history "peak glitch at the element over a select history"
+        off_drift "element drift from the bus over 20 ms of off"
+        off_reselect "reselect glitch after 20 ms of off"
+        off_reselect_hot "reselect glitch after 20 ms of off, tt at 70 C"
         isolation "off-isolation at 3.5 MHz"
         isolation_band "off-isolation over a band of burst frequencies"
         vgs "gate-source voltage during a 4 Vpp pulse"
@@ -1356,6 +1359,7 @@ proc datasheet::markdown {facts} {
             "No current flows. G keeps its charge against leakage, and MN2 holds GB at CS. The gate droops at most [number [dict get $droop worst]] % over 200 us at 70 C (droop row below)."] \
         [list off "HOFF pushes about 0.43 uA into GB and pulls the same current from G, so MN1 holds G at CS." \
             "No current flows. GB decays after the reset pulse and MN1 drifts towards its threshold, so the off state rests on G holding no charge."]]]
+    lappend sections "In both modes the element keeper, nine res_xhigh_po bars of about 4 Mohm in all from BUS to XDCR, holds the off element at the bus level, so a select after any length of off finds the element at the bus (rows off_drift and off_reselect below)."
     lappend sections "The hold currents are those of the push and pull design bench at tt on the schematic driver (design review, section Design benches). HON and HOFF drop the cycle before an opposite pulse."
     lappend sections "The plot run benches/plots/hold_off.sp ([dict get $hold source]) holds the switch off in dynamic mode at 70 C for 200 us. It was [dict get $hold words]. GB stood [range_text $at_100 V] above CS 100 us after the deselect and [range_text $at_200 V] after 200 us. $crossing G stayed within [number $g_rest] uV of CS, and a blocked 4 Vpp burst 200 us after the deselect lifted it at most [number $g_burst] V above CS. $review"
     lappend sections "!\[GB and G in dynamic off at 70 C\](hold_off.png)"

@@ -129,6 +129,26 @@ The first cut, a schematic that met every row at tt, slow and fast, was reviewed
      - None in the circuit. The README says how each state is held in each mode, and the datasheet will repeat it.
      - README, section Operation.
 
+Review of the repaired core
+---------------------------
+
+The repaired core was reviewed on its extraction, with offs of 20 ms in both modes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R22
+     - After 20 ms of off the element sat 280 mV (static, fast) or 33 mV (dynamic, tt) from the bus, and the reselect showed it.
+     - breaks glitch
+     - Element keeper, 4 Mohm res_xhigh_po from BUS to XDCR.
+     - Rows off_drift, off_reselect, off_reselect_hot.
+
 Crossings
 ---------
 

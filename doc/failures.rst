@@ -233,14 +233,14 @@ Cause: M2 conducts on each negative half-wave with its gate on CS, and only the 
 
 Fix: a restore device, an island nfet from BUS to CS whose gate is D, conducts as soon as the set push lifts D and brings CS to the bus level from the bus before G reaches the channels' threshold.
 
-Static off drains the element at 70 C
--------------------------------------
+The off element had no DC level
+-------------------------------
 
-In static off with the bus idle, the element falls 27.5 mV in 2 ms at fast and 0.9 mV at tt (benches/off_drift.sp on the schematic), and the next select puts that on the element.
+After 20 ms of static off with the bus idle the element stood 280 mV under the bus at fast, 125 mV at tt and 70 C, 13.3 mV at tt and 6.0 mV at slow, and the reselect glitch was 284.5, 127.7, 13.7 and 6.3 mV. After 20 ms of dynamic off the element stood 24 to 33 mV above the bus and the reselect gave 24.5 to 33.1 mV (benches/off_drift.sp on the extracted core, ``signoff sim signoff/bhira_mux.toml off_drift`` at commit e633d8a). The drift was linear in time, so a long enough off missed the 20 mV glitch limit at every corner. The earlier off_drift row ran 2 ms of static off only, and passed at tt.
 
-Cause: the tie limiter holds CS about 1.1 V below the element while the hold-off surplus leaves the island, so M1 has 1.1 V across it with its gate on CS and its subthreshold leakage drains the element's 18.6 pF. The previous tie kept CS at the bus level and the element flat. A native-threshold limiter halved the drift and made the history glitch worse.
+Cause: the tie limiter feeds CS only while CS sits a threshold under the element, so the island has no DC return at the bus level and the off element has no DC path but the switch. In static off the limiter holds CS 1.2 to 1.3 V under the element while the hold-off surplus leaves the island, and M1, with no gate drive and that voltage across it, leaks the element into CS (about 0.3 nA at fast). In dynamic off the island's own leakage cannot leave through the one-way tie, so CS and the element rise. A native-threshold limiter halved the static drift and made the history glitch worse (schematic).
 
-Fix: none yet. The own row off_drift holds the drift over 2 ms of static off to the specification's 20 mV glitch limit and is listed in signoff/pending while it is missed.
+Fix: an element keeper, nine res_xhigh_po bars from BUS to XDCR (3.98 Mohm at tt in the model bench's run of the keeper alone), gives the element the bus level in DC. It carries only M1's leakage and settles the element with a time constant of about 90 us. res_high_po would have needed 64 bars, four times the tie's area, so the keeper is a strip of nine bars across the top of the core, which adds 719 um2. A two-way tie with several pF on CS was rejected, because after a blocked burst it needs several pC of restore before the channels open. With the keeper the reselect after 20 ms of off is 1.60 mV at fast and 1.31 mV at tt and 70 C, and the element stays within 1.1 mV of the bus (same bench and command, extracted core with the keeper). The keeper costs isolation at low frequencies: 46.4 dB at 0.5 MHz at fast, where the core without it gave at least 67.8 dB over 0.5 to 10 MHz at every corner (review of the repaired core), and the reselect after twenty blocked 0.5 MHz bursts at fast rose from 9.2 to 11.9 mV (isolation_band and glitch_history at fast, with the kit's keeper bars added beside the extracted core before the keeper was drawn). The off_drift bench now runs 20 ms of each off mode, and its rows off_drift, off_reselect and off_reselect_hot hold the drift and the reselect glitch at every corner and at tt and 70 C.
 
 Model bench failed in a path with capitals
 ------------------------------------------

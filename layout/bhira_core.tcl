@@ -1,7 +1,7 @@
 # bhira-mux core layout
 
 set here [file dirname [info script]]
-foreach part {draw island legs mirrors} {
+foreach part {draw island legs mirrors keeper} {
     source [file join $here $part.tcl]
 }
 
@@ -48,9 +48,17 @@ proc draw_core {} {
     draw_mirrors
     draw_tie $tie_x $tie_y
 
+    # Set the keeper strip over the blocks, flush with the island's east HVI edge
+    # Its LV guard ring sits the 0.27 um diffusion spacing above the island's MV ring.
+    # That leaves the two psdm edges 0.02 um apart, which Magic merges on GDS output.
+    set keeper_x [expr {$island_x + $x1 - $x0 + 0.185 - 32.855}]
+    set keeper_y [expr {$core_top + 0.27 + 4.145}]
+    draw_keeper $keeper_x $keeper_y
+
     # Place the blocks in an empty core cell
     um_clear_cell bhira_core
-    foreach {cell x y} [list bhira_legs 0 0 bhira_tie 0 0 bhira_mirrors $mirrors_x $mirrors_y] {
+    foreach {cell x y} [list bhira_legs 0 0 bhira_tie 0 0 bhira_keeper 0 0 \
+            bhira_mirrors $mirrors_x $mirrors_y] {
         magic::box values 0 0 0 0
         getcell $cell child 0 0 parent ${x}um ${y}um
     }
@@ -165,6 +173,29 @@ proc draw_core {} {
     um_wire m4 0.4 0.6 $xdcr_y $xdcr_x $xdcr_y
     um_wire m3 1.6 0.8 $xdcr_y [expr {$mirrors_x + 50.0}] $xdcr_y
     um_pin XDCR m4 0.6 $xdcr_y 0.4
+
+    # Join the keeper's lowest bar to the BUS riser
+    lassign [keeper_head $keeper_x $keeper_y 0 east] x y
+    um_via1 $x $y
+    um_wire m2 0.3 $x $y $bus_x $y
+    um_via2 $bus_x $y
+    um_wire m3 0.4 $bus_x $bus_y $bus_x $y
+
+    # Drop the keeper's top bar onto the XDCR track
+    # The drop runs west of the keeper, between the bias chain's first two pfets,
+    # so XDCR passes over none of the bars.
+    set drop [expr {$mirrors_x + 7.08}]
+    lassign [keeper_head $keeper_x $keeper_y 8 west] x y
+    um_via1 $x $y
+    um_wire m2 0.3 $x $y $drop $y
+    um_via2 $drop $y
+    um_via3 $drop $y 0.5
+    um_wire m4 0.4 $drop $y $drop $xdcr_y
+
+    # Tie the keeper's guard ring to the island's and the mirrors' substrate rings
+    set ring [expr {$keeper_y - 4.06}]
+    um_rect li 79.0 [expr {$core_top - 0.2}] 79.4 $ring
+    um_rect li 40.0 [expr {$mirrors_y + 15.9}] 40.4 $ring
 
     # Run VHV from the capacitors and the mirrors to the island's n-tap ring
     # Each capacitor brings its bottom plate up to met4 on its east side, so the

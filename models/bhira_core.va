@@ -5,7 +5,7 @@
 module bhira_core(XDCR, BUS, SET, RST, HON, HOFF, NBIAS, VHV, VDD, VSS);
     inout XDCR, BUS, SET, RST, HON, HOFF, NBIAS, VHV, VDD, VSS;
     electrical XDCR, BUS, SET, RST, HON, HOFF, NBIAS, VHV, VDD, VSS;
-    electrical cs, g;
+    electrical cs, g, keep;
 
     // channel of each half
     parameter real beta = 0.0137 from (0:inf);
@@ -33,7 +33,7 @@ module bhira_core(XDCR, BUS, SET, RST, HON, HOFF, NBIAS, VHV, VDD, VSS);
     parameter real vgs_latch = 1.5;
     parameter real v_logic = 0.05 from (0:inf);
 
-    // off-state capacitances and the CS tie
+    // off-state capacitances, the CS tie and the element keeper
     parameter real c_xdcr = 8.1e-15 from [0:inf);
     parameter real c_bus = 0.08e-15 from [0:inf);
     parameter real c_cs = 161e-15 from [0:inf);
@@ -44,6 +44,8 @@ module bhira_core(XDCR, BUS, SET, RST, HON, HOFF, NBIAS, VHV, VDD, VSS);
     parameter real v_limit = 1.1 from [0:inf);
     parameter real g_restore = 50e-6 from [0:inf);
     parameter real g_junction = 1e-12 from [0:inf);
+    parameter real r_keep = 3.98e6 from (0:inf);
+    parameter real c_keep = 13.3e-15 from [0:inf);
 
     real vgs, s_set, s_rst, s_hon, s_hoff, half_vdd;
     real excess, push, hold, pull, unlatch, latch;
@@ -139,5 +141,10 @@ module bhira_core(XDCR, BUS, SET, RST, HON, HOFF, NBIAS, VHV, VDD, VSS);
         // CS tie through its limiter, which conducts only while XDCR stands a threshold above cs
         I(BUS, cs) <+ V(BUS, cs) / r_tie * 0.5 * (1 + tanh((V(XDCR, cs) - v_limit) / 0.1));
         I(cs, VSS) <+ c_tie * ddt(V(cs, VSS));
+
+        // element keeper, two halves with the bars' capacitance between them
+        I(BUS, keep) <+ V(BUS, keep) / (0.5 * r_keep);
+        I(keep, XDCR) <+ V(keep, XDCR) / (0.5 * r_keep);
+        I(keep, VSS) <+ c_keep * ddt(V(keep, VSS));
     end
 endmodule

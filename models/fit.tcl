@@ -192,7 +192,9 @@ proc fit::least_squares {rows rhs} {
 # Fit the off-state network to two AC runs over several frequencies
 # Run one drives XDCR and holds BUS, run two the other way round. Each point is a dict
 # of the frequency (Hz) and, as {re im}, the currents into the pins per volt (y11, y21
-# of run one, y12, y22 of run two) and the voltages of cs and g (cs1, g1, cs2, g2).
+# of run one, y12, y22 of run two), the voltages of cs and g (cs1, g1, cs2, g2) and the
+# same pin currents of the keeper's bars alone (keeper_y11, keeper_y21, keeper_y12,
+# keeper_y22).
 # The network has XDCR and BUS to cs (c_xdcr, c_bus with the tie conductance g_tie),
 # the tie limiter's transconductance g_follow (a current from BUS into cs set by XDCR
 # against cs, since the limiter's gate is XDCR), XDCR and BUS to g (c_ov_xdcr, c_ov_bus), g to cs (c_gate with the latch conductance), cs and g to
@@ -200,6 +202,9 @@ proc fit::least_squares {rows rhs} {
 # probed, every pin current and node balance is linear in these, so a least-squares
 # solve over both runs and every frequency gives them all. A part that comes out
 # below zero is held at zero and the rest are solved again.
+# The keeper is taken out of the pin currents before the solve. It carries more than the
+# rest of the network between the pins, and above a few MHz its bars' own capacitance
+# makes it an RC line, which none of the parts can stand for.
 proc fit::offstate {points c_couple} {
     set names {c_xdcr c_bus g_tie g_follow c_cs_total c_ov_xdcr c_ov_bus c_gate g_latch
         c_xdcr_vss c_bus_vss}
@@ -209,12 +214,13 @@ proc fit::offstate {points c_couple} {
     }
     set rows {}
     set rhs {}
+    set lowest_frequency {}
     foreach point $points {
         if {![dict exists $point frequency] || ![string is double -strict [dict get $point frequency]]
                 || [dict get $point frequency] <= 0} {
             error "off-state point has no positive frequency"
         }
-        foreach key {y11 y21 cs1 g1 y12 y22 cs2 g2} {
+        foreach key {y11 y21 cs1 g1 y12 y22 cs2 g2 keeper_y11 keeper_y21 keeper_y12 keeper_y22} {
             if {![dict exists $point $key]} { error "off-state point has no $key" }
             set value [dict get $point $key]
             if {[llength $value] != 2 || ![string is double -strict [lindex $value 0]]
@@ -223,6 +229,20 @@ proc fit::offstate {points c_couple} {
             }
             set $key $value
         }
+
+        # Note the transfer between the pins at the lowest frequency
+        if {$lowest_frequency eq "" || [dict get $point frequency] < $lowest_frequency} {
+            set lowest_frequency [dict get $point frequency]
+            set transfer [expr {hypot([lindex $y21 0], [lindex $y21 1])}]
+            set keeper_transfer [expr {hypot([lindex $keeper_y21 0], [lindex $keeper_y21 1])}]
+        }
+
+        # Take the keeper out of the pin currents
+        set y11 [csub $y11 $keeper_y11]
+        set y21 [csub $y21 $keeper_y21]
+        set y12 [csub $y12 $keeper_y12]
+        set y22 [csub $y22 $keeper_y22]
+
         set jw [list 0 [expr {2 * acos(-1) * [dict get $point frequency]}]]
         set one {1 0}
         set minus {-1 0}
@@ -232,8 +252,8 @@ proc fit::offstate {points c_couple} {
         set equations [list \
             [list [list c_xdcr [cmul $jw [csub $one $cs1]] c_ov_xdcr [cmul $jw [csub $one $g1]] \
                 c_xdcr_vss $jw] $y11 $y11] \
-            [list [list c_bus [cmul $jw $cs1] g_tie $cs1 g_follow [csub $cs1 $one] c_ov_bus [cmul $jw $g1]] \
-                [cmul $minus $y21] $y21] \
+            [list [list c_bus [cmul $jw $cs1] g_tie $cs1 g_follow [csub $cs1 $one] c_ov_bus [cmul $jw $g1] \
+               ] [cmul $minus $y21] $y21] \
             [list [list c_xdcr [cmul $jw [csub $one $cs1]] c_gate [cmul $jw [csub $g1 $cs1]] \
                 g_latch [csub $g1 $cs1] c_bus [cmul $jw [cmul $minus $cs1]] g_tie [cmul $minus $cs1] \
                 g_follow [csub $one $cs1] c_cs_total [cmul $jw [cmul $minus $cs1]]] {0 0} $y11] \
@@ -242,7 +262,8 @@ proc fit::offstate {points c_couple} {
                 [cmul $couple $g1] $y11] \
             [list [list c_bus [cmul $jw [csub $one $cs2]] g_tie [csub $one $cs2] g_follow [cmul $minus $cs2] \
                 c_ov_bus [cmul $jw [csub $one $g2]] c_bus_vss $jw] $y22 $y22] \
-            [list [list c_xdcr [cmul $jw $cs2] c_ov_xdcr [cmul $jw $g2]] [cmul $minus $y12] $y12] \
+            [list [list c_xdcr [cmul $jw $cs2] c_ov_xdcr [cmul $jw $g2]] \
+                [cmul $minus $y12] $y12] \
             [list [list c_bus [cmul $jw [csub $one $cs2]] g_tie [csub $one $cs2] g_follow [cmul $minus $cs2] \
                 c_gate [cmul $jw [csub $g2 $cs2]] g_latch [csub $g2 $cs2] \
                 c_xdcr [cmul $jw [cmul $minus $cs2]] c_cs_total [cmul $jw [cmul $minus $cs2]]] {0 0} $y22] \
@@ -262,6 +283,15 @@ proc fit::offstate {points c_couple} {
                 lappend rhs [expr {$scale * [lindex $value $part]}]
             }
         }
+    }
+
+    # Check that the core carries its keeper
+    # At the lowest frequency the keeper carries nearly all of the transfer between the
+    # pins. A core that carries less than half of the bars' transfer there has no keeper
+    # (an extraction without the bars), and the solve would give false parts.
+    if {$transfer < 0.5 * $keeper_transfer} {
+        error [format "off-state runs carry %.3g S from XDCR to BUS at %.3g Hz, the keeper bars alone\
+            %.3g S: the core has no keeper" $transfer $lowest_frequency $keeper_transfer]
     }
 
     # Solve, holding at zero whatever comes out negative
@@ -295,6 +325,45 @@ proc fit::offstate {points c_couple} {
         error "off-state fit finds no tie from BUS to cs"
     }
     return $result
+}
+
+# Fit the keeper's bars as two halves of r_keep with c_keep to ground between them
+# For that tee, the current into the held pin per volt at the driven one is
+# -1 / (r (2 + j w c_keep r)) with r = r_keep / 2, so Im(-1 / (r y)) = w c_keep r at every
+# frequency of both runs. A straight line through the origin gives c_keep.
+proc fit::keeper {points r_keep} {
+    if {![string is double -strict $r_keep] || $r_keep <= 0} {
+        error "keeper resistance '$r_keep' is not positive"
+    }
+    if {![llength $points]} { error "keeper fit needs one frequency or more" }
+    set half [expr {0.5 * $r_keep}]
+    set sum_xy 0.0
+    set sum_xx 0.0
+    foreach point $points {
+        if {![dict exists $point frequency] || ![string is double -strict [dict get $point frequency]]
+                || [dict get $point frequency] <= 0} {
+            error "keeper point has no positive frequency"
+        }
+        set x [expr {2 * acos(-1) * [dict get $point frequency] * $half}]
+        foreach key {keeper_y21 keeper_y12} {
+            if {![dict exists $point $key]} { error "keeper point has no $key" }
+            lassign [dict get $point $key] re im
+            if {![string is double -strict $re] || ![string is double -strict $im]
+                    || [llength [dict get $point $key]] != 2} {
+                error "keeper $key is '[dict get $point $key]', not a complex number"
+            }
+            set size [expr {$re * $re + $im * $im}]
+            if {$size == 0 || $re >= 0} { error "keeper $key carries no current between the pins" }
+
+            # Im(-1 / (r y)) for y = re + j im is im / (r |y|^2)
+            set y [expr {$im / ($half * $size)}]
+            set sum_xy [expr {$sum_xy + $x * $y}]
+            set sum_xx [expr {$sum_xx + $x * $x}]
+        }
+    }
+    set c_keep [expr {$sum_xy / $sum_xx}]
+    if {$c_keep < 0} { error "keeper fit gives a negative capacitance, $c_keep F" }
+    return $c_keep
 }
 
 # Fit the off-state network together with the gate's coupling to ground

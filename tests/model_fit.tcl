@@ -137,21 +137,148 @@ if {$ok} {
     }
 }
 report "model_fit off-state network known answer" $ok "got [expr {[info exists network] ? $network : $read}]"
+
+# Check the lone keeper's currents at 0.5 MHz: 2 Mohm, 6 fF to ground and 2 Mohm, with 2 fF across
+proc cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
+}
+set w [expr {2 * acos(-1) * 0.5e6}]
+set half [cdiv {1 0} [list 0.5e-6 [expr {$w * 6e-15}]]]
+set input [cdiv {1 0} [list [expr {2e6 + [lindex $half 0]}] [lindex $half 1]]]
+set bridge [list 0 [expr {$w * 2e-15}]]
+set keeper_y11 [list [expr {[lindex $input 0] + [lindex $bridge 0]}] [expr {[lindex $input 1] + [lindex $bridge 1]}]]
+set through [cdiv [fit::cmul $input $half] {2e6 0}]
+set keeper_y21 [list [expr {-[lindex $through 0]}] [expr {-[lindex $through 1] - [lindex $bridge 1]}]]
+set first [lindex $points 0]
+set ok [expr {[dict exists $first keeper_y11] && [dict get $first frequency] == 0.5e6}]
+if {$ok} {
+    foreach {key expected_value} [list keeper_y11 $keeper_y11 keeper_y21 $keeper_y21 \
+            keeper_y12 $keeper_y21 keeper_y22 $keeper_y11] {
+        lassign [dict get $first $key] re im
+        if {abs($re - [lindex $expected_value 0]) > 1e-5 * abs([lindex $expected_value 0])
+                || abs($im - [lindex $expected_value 1]) > 1e-5 * abs([lindex $expected_value 1])} {
+            set ok 0
+        }
+    }
+}
+report "model_fit off-state keeper currents" $ok \
+    "got [dict filter $first key keeper_*], expected y11 $keeper_y11 and y21 $keeper_y21"
+
+# Fit with the keeper left in the pin currents, which must miss the tie by far
+set kept {}
+foreach point $points {
+    foreach key {keeper_y11 keeper_y21 keeper_y12 keeper_y22} { dict set point $key {0 0} }
+    lappend kept $point
+}
+set ok [expr {[catch {fit::island $kept [expr {10.0 / 112}]} missed]
+    || abs([dict get $missed g_tie] - 1e-6) > 0.1e-6}]
+report "model_fit off-state keeper left in misses the tie" $ok "got $missed"
+
+# Fit a core without its keeper, beside the lone bars
+set lost {}
+foreach point $points {
+    foreach pin {y11 y21 y12 y22} {
+        dict set point $pin [fit::csub [dict get $point $pin] [dict get $point keeper_$pin]]
+    }
+    lappend lost $point
+}
+set ok [expr {[catch {fit::offstate $lost 10e-15} message] && [string match "*has no keeper*" $message]}]
+report "model_fit off-state core without its keeper fails" $ok "got $message"
+
+# Missing and garbled off-state inputs
 set broken [lreplace $points 3 3 [dict remove [lindex $points 3] g1]]
 report "model_fit off-state point without g fails" [catch {fit::offstate $broken 10e-15}] "no error raised"
 report "model_fit off-state negative coupling fails" [catch {fit::offstate $points -1e-15}] "no error raised"
 report "model_fit off-state run with the wrong columns fails" \
     [catch {measure::offstate_points $cases/ac_bus.txt $cases/ac_bus.txt}] "no error raised"
+set broken [lreplace $points 5 5 [dict remove [lindex $points 5] keeper_y21]]
+report "model_fit off-state point without a keeper current fails" [catch {fit::offstate $broken 10e-15}] \
+    "no error raised"
+set broken [lreplace $points 5 5 [dict replace [lindex $points 5] keeper_y12 {-2.5e-7 1e-9j}]]
+report "model_fit off-state garbled keeper current fails" [catch {fit::offstate $broken 10e-15}] \
+    "no error raised"
+
+# Keeper tee: 4 Mohm in two halves with 8 fF between them, at three frequencies
+proc tee_points {r_keep c_keep} {
+    set points {}
+    foreach frequency {0.5e6 5e6 20e6} {
+        set half [expr {0.5 * $r_keep}]
+        set across [cdiv {-1 0} [list [expr {2 * $half}] [expr {2 * acos(-1) * $frequency * $c_keep * $half * $half}]]]
+        lappend points [dict create frequency $frequency keeper_y21 $across keeper_y12 $across]
+    }
+    return $points
+}
+set ok [expr {![catch {fit::keeper [tee_points 4e6 8e-15] 4e6} c_keep] && [close_to $c_keep 8e-15 1e-9]}]
+report "model_fit keeper capacitance known answer" $ok "got $c_keep, expected 8e-15 F"
+set ok [expr {![catch {fit::keeper [tee_points 4e6 8e-15] 8e6} c_keep] && ![close_to $c_keep 8e-15 0.2]}]
+report "model_fit keeper capacitance with a doubled resistance misses" $ok "got $c_keep"
+set tee [tee_points 4e6 8e-15]
+report "model_fit keeper without a resistance fails" [catch {fit::keeper $tee 0}] "no error raised"
+report "model_fit keeper point without a current fails" \
+    [catch {fit::keeper [lreplace $tee 1 1 [dict remove [lindex $tee 1] keeper_y12]] 4e6}] "no error raised"
+report "model_fit keeper garbled current fails" \
+    [catch {fit::keeper [lreplace $tee 1 1 [dict replace [lindex $tee 1] keeper_y21 {-2.5e-7 x}]] 4e6}] \
+    "no error raised"
+set reversed {}
+foreach point $tee {
+    lassign [dict get $point keeper_y21] re im
+    lappend reversed [dict replace $point keeper_y21 [list [expr {-$re}] [expr {-$im}]]]
+}
+report "model_fit keeper current of the wrong sign fails" [catch {fit::keeper $reversed 4e6}] "no error raised"
+
+# Keeper taken alone from a core netlist, with its wiring and the far ends grounded
+set core ".subckt bhira_core XDCR BUS SET RST HON HOFF NBIAS VHV VDD VSS
+X1 BUS n1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=60
+X2 cs g XDCR cs sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5
+X3 n1 XDCR VSS
++ sky130_fd_pr__res_xhigh_po_0p35 l=60
+C1 n1 VSS 4e-16
+C2 XDCR n1 3e-16
+C3 cs VSS 5e-14
+C4 n1 xdrv_vtop 2e-17
+.ends bhira_core"
+set expected [list "XK0 KB K1 0 sky130_fd_pr__res_xhigh_po_0p35 l=60" "XK1 K1 KX 0 sky130_fd_pr__res_xhigh_po_0p35 l=60" \
+    "CK1 K1 0 4e-16" "CK2 KX K1 3e-16" "CK3 K1 0 2e-17"]
+set ok [expr {![catch {measure::keeper_netlist "* extracted\n$core\n"} lines] && $lines eq $expected}]
+report "model_fit keeper taken from the core netlist" $ok "got $lines"
+report "model_fit keeper from a netlist without the core fails" \
+    [catch {measure::keeper_netlist [string map {bhira_core other_core} $core]}] "no error raised"
+report "model_fit keeper from a core without bars fails" \
+    [catch {measure::keeper_netlist [string map {res_xhigh_po res_high_po} $core]}] "no error raised"
+report "model_fit keeper with a garbled capacitor fails" \
+    [catch {measure::keeper_netlist [string map {4e-16 4e-1x6} $core]}] "no error raised"
+
+# Read runs written before the keeper bars, without their columns
+proc first_columns {source count} {
+    set handle [open $source]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set handle [file tempfile path]
+    foreach line $lines {
+        if {[string index $line 0] eq "#"} { continue }
+        puts $handle [lrange [regexp -all -inline {\S+} $line] 0 [expr {3 * $count - 1}]]
+    }
+    close $handle
+    return $path
+}
+set old_xdcr [first_columns $cases/ac_xdcr.txt 5]
+set old_bus [first_columns $cases/ac_bus.txt 4]
+report "model_fit off-state runs without the keeper fail" \
+    [catch {measure::offstate_points $old_xdcr $old_bus}] "no error raised"
+file delete $old_xdcr $old_bus
 
 # Transfer error against copies with the transfer scaled, the worst point first or last
 proc scaled_copy {source first others last} {
-    set rows [measure::read_complex $source 4]
+    set rows [measure::read_complex $source 6]
     set handle [file tempfile path]
     set k 0
     foreach row $rows {
         set factor [expr {$k == 0 ? $first : ($k == [llength $rows] - 1 ? $last : $others)}]
         set line {}
-        foreach value [lrange $row 1 end] column {0 1 2 3} {
+        foreach value [lrange $row 1 end] column {0 1 2 3 4 5} {
             set scale [expr {$column == 0 ? $factor : 1}]
             append line " [lindex $row 0] [expr {$scale * [lindex $value 0]}] [expr {$scale * [lindex $value 1]}]"
         }
@@ -207,6 +334,13 @@ report "model_fit model card garbled value fails" [catch {fit::model_card core {
 # Figures of the off-state deck's log
 set ok [expr {![catch {measure::offstate_figure "offstate_vgs 0.01\noffstate_tie_ohm 1.02e6\n" tie_ohm deck} ohm] && $ohm == 1.02e6}]
 report "model_fit off-state tie resistance" $ok "got $ohm"
+set log "offstate_vgs 0.01\noffstate_tie_ohm 1.09e6\noffstate_limit_v 1.18\noffstate_keep_ohm 3.98e6\n"
+set ok [expr {![catch {measure::offstate_figure $log keep_ohm deck} ohm] && $ohm == 3.98e6}]
+report "model_fit off-state keeper resistance" $ok "got $ohm"
+report "model_fit missing keeper resistance fails" \
+    [catch {measure::offstate_figure "offstate_vgs 0.01\noffstate_tie_ohm 1.09e6\n" keep_ohm deck}] "no error raised"
+report "model_fit garbled keeper resistance fails" \
+    [catch {measure::offstate_figure "offstate_keep_ohm 3.98Meg\n" keep_ohm deck}] "no error raised"
 report "model_fit missing off-state figure fails" [catch {measure::offstate_figure "offstate_vgs 0.01\n" limit_v deck}] "no error raised"
 report "model_fit negative off-state figure fails" [catch {measure::offstate_figure "offstate_limit_v -1.1\n" limit_v deck}] "no error raised"
 

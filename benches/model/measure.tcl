@@ -193,12 +193,71 @@ proc measure::offstate_figure {text name deck} {
     return $value
 }
 
+# Return the element keeper of a core netlist as lines of its own, between KX and KB
+# The keeper is every res_xhigh_po in the core's subcircuit. Its inner nets keep their
+# wiring capacitance, each capacitor's far end is grounded, and XDCR and BUS become KX and
+# KB, so the lone keeper carries what the drawn one does.
+proc measure::keeper_netlist {text} {
+    set start [string first "\n.subckt bhira_core " "\n$text"]
+    if {$start < 0} { error "the netlist has no bhira_core subcircuit" }
+    set stop [string first "\n.ends" $text $start]
+    if {$stop < 0} { error "the bhira_core subcircuit has no end" }
+
+    # Join continuation lines
+    set lines {}
+    foreach line [split [string range $text $start $stop] \n] {
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    # Find the bars and their inner nets
+    set bars {}
+    set inner {}
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string toupper [string index [lindex $fields 0] 0]] ne "X"
+                || ![string match -nocase *res_xhigh_po* [lindex $fields 4]]} { continue }
+        lappend bars $fields
+        foreach net [lrange $fields 1 2] {
+            if {$net ni {XDCR BUS} && $net ni $inner} { lappend inner $net }
+        }
+    }
+    if {![llength $bars]} { error "the bhira_core subcircuit has no keeper bars" }
+
+    # Map the nets
+    set map [dict create XDCR KX BUS KB]
+    set k 0
+    foreach net $inner { dict set map $net K[incr k] }
+    set result {}
+    foreach fields $bars {
+        set nodes [lmap net [lrange $fields 1 2] {dict get $map $net}]
+        lappend result [join [list XK[llength $result] {*}$nodes 0 {*}[lrange $fields 4 end]]]
+    }
+    set count 0
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string toupper [string index [lindex $fields 0] 0]] ne "C" || [llength $fields] < 4} { continue }
+        lassign $fields name a b value
+        if {$a ni $inner && $b ni $inner} { continue }
+        if {![string is double -strict $value] && ![regexp {^[0-9.eE+-]+[a-zA-Z]*$} $value]} {
+            error "capacitor $name has the value '$value'"
+        }
+        set ends [lmap net [list $a $b] {expr {[dict exists $map $net] ? [dict get $map $net] : 0}}]
+        lappend result "CK[incr count] [join $ends] $value"
+    }
+    return $result
+}
+
 # Collect the two AC runs as off-state points, and the tie capacitor (F)
-# A row of the XDCR run holds i(VX), i(VB), v(cs), v(g) and i(VMIM), a row of the BUS
-# run the first four.
+# A row of the XDCR run holds i(VX), i(VB), v(cs), v(g), i(VMIM), i(VK) and i(VKB), a row
+# of the BUS run the same without i(VMIM). VK and VKB drive the lone keeper bars as VX
+# and VB drive the pins.
 proc measure::offstate_points {xdcr_run bus_run} {
-    set first [read_complex $xdcr_run 5]
-    set second [read_complex $bus_run 4]
+    set first [read_complex $xdcr_run 7]
+    set second [read_complex $bus_run 6]
     if {[llength $first] != [llength $second]} { error "off-state runs hold different frequencies" }
 
     # ngspice gives the current through each source, so the current into the pin is its negative
@@ -214,7 +273,9 @@ proc measure::offstate_points {xdcr_run bus_run} {
             y11 [apply $negate [lindex $row_xdcr 1]] y21 [apply $negate [lindex $row_xdcr 2]] \
             cs1 [lindex $row_xdcr 3] g1 [lindex $row_xdcr 4] \
             y12 [apply $negate [lindex $row_bus 1]] y22 [apply $negate [lindex $row_bus 2]] \
-            cs2 [lindex $row_bus 3] g2 [lindex $row_bus 4]]
+            cs2 [lindex $row_bus 3] g2 [lindex $row_bus 4] \
+            keeper_y11 [apply $negate [lindex $row_xdcr 6]] keeper_y21 [apply $negate [lindex $row_xdcr 7]] \
+            keeper_y12 [apply $negate [lindex $row_bus 5]] keeper_y22 [apply $negate [lindex $row_bus 6]]]
         lappend c_tie [expr {-[lindex $row_xdcr 5 1] / (2 * acos(-1) * $frequency)}]
     }
     return [list $points [expr {[tcl::mathop::+ {*}$c_tie] / [llength $c_tie]}]]
@@ -224,7 +285,7 @@ proc measure::offstate_points {xdcr_run bus_run} {
 # two off-state runs over every frequency
 proc measure::transfer_error_db {model_run transistor_run} {
     set worst 0.0
-    foreach model [read_complex $model_run 4] transistor [read_complex $transistor_run 4] {
+    foreach model [read_complex $model_run 6] transistor [read_complex $transistor_run 6] {
         if {$model eq "" || $transistor eq ""} { error "off-state runs hold different frequencies" }
         if {abs([lindex $model 0] - [lindex $transistor 0]) > 1e-6 * [lindex $transistor 0]} {
             error "off-state runs hold different frequencies"

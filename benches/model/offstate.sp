@@ -45,6 +45,11 @@ XRT16 T15 T16 0 sky130_fd_pr__res_high_po_0p35 l=60
 XRT17 T16 T17 0 sky130_fd_pr__res_high_po_0p35 l=60
 XRT18 T17 0 0 sky130_fd_pr__res_high_po_0p35 l=60
 
+* the element keeper alone, as drawn, 1 V across it
+VK KX 0 DC 1 AC 1
+VKB KB 0 DC 0 AC 0
+@KEEPER@
+
 XBIAS NBIAS VHV VDD 0 bhira_bias
 @CORE@
 
@@ -58,17 +63,25 @@ let tie_ohm = 1 / abs(i(VT))
 echo "offstate_tie_ohm $&tie_ohm"
 let limit = v(XDCR) - v(@CS@)
 echo "offstate_limit_v $&limit"
+let keep_ohm = 1 / abs(i(VK))
+echo "offstate_keep_ohm $&keep_ohm"
 
 * Hold XDCR 2 V above the idle bus for the AC runs, so the tie limiter, whose gate is
 * XDCR, is fully on and the tie is the plain resistor that the network fit expects.
+* The lone keeper bars take the core keeper's levels, because their resistance depends on the
+* voltage across them.
 alter VX dc = 4.5
+alter VK dc = 4.5
+alter VKB dc = 2.5
 echo "offstate: XDCR driven"
 ac lin 40 0.5meg 20meg
-wrdata @XDCR_RUN@ i(VX) i(VB) v(@CS@) v(@GATE@) i(VMIM)
+wrdata @XDCR_RUN@ i(VX) i(VB) v(@CS@) v(@GATE@) i(VMIM) i(VK) i(VKB)
 alter VX acmag=0
 alter VB acmag=1
+alter VK acmag=0
+alter VKB acmag=1
 echo "offstate: BUS driven"
 ac lin 40 0.5meg 20meg
-wrdata @BUS_RUN@ i(VX) i(VB) v(@CS@) v(@GATE@)
+wrdata @BUS_RUN@ i(VX) i(VB) v(@CS@) v(@GATE@) i(VK) i(VKB)
 .endc
 .end

@@ -101,6 +101,12 @@ if {[catch {
     puts $handle $buffer
     close $handle
 
+    # Take the element keeper alone from the core's netlist, for both off-state runs
+    set handle [open $env(SIGNOFF_NETLIST)]
+    set keeper [join [measure::keeper_netlist [read $handle]] \n]
+    close $handle
+    lappend common @KEEPER@ $keeper
+
     # Run the sweep and the off-state runs on the transistors
     set transistor [list @PRELOAD@ "" @NETLIST@ ".include $env(SIGNOFF_NETLIST)" \
         @CORE@ "XCORE XDCR BUS SET RST HON HOFF NBIAS VHV VDD 0 bhira_core"]
@@ -108,6 +114,7 @@ if {[catch {
     set offstate [core_runs $dir [concat $common $transistor] transistor "v(xcore.g) v(xcore.cs)" xcore.g xcore.cs]
     set r_tie [measure::offstate_figure $offstate tie_ohm offstate_transistor.sp]
     set v_limit [measure::offstate_figure $offstate limit_v offstate_transistor.sp]
+    set r_keep [measure::offstate_figure $offstate keep_ohm offstate_transistor.sp]
 
     # Measure the transistor runs
     set waves [measure::read_waves [file join $dir sweep_transistor.txt] {xdcr bus g cs}]
@@ -139,7 +146,8 @@ if {[catch {
     set params [dict create beta [dict get $channel beta] theta [dict get $channel theta] vt $vt \
         vgs_clamp [dict get $gate vgs_clamp] tau_droop $tau \
         i_set [expr {$gate_total * $set_rate}] i_reset [expr {$gate_total * $reset_rate}] \
-        c_cs $c_cs c_tie $c_tie r_tie $r_tie v_limit $v_limit]
+        c_cs $c_cs c_tie $c_tie r_tie $r_tie v_limit $v_limit r_keep $r_keep \
+        c_keep [fit::keeper $points $r_keep]]
     foreach key {c_xdcr c_bus c_xdcr_vss c_bus_vss c_gate c_couple c_ov_xdcr c_ov_bus g_latch} {
         dict set params $key [dict get $network $key]
     }
@@ -254,6 +262,8 @@ puts [format "c_drain_vss_ff = %.3f" [expr {$femto * [dict get $params c_xdcr_vs
 puts [format "c_bus_vss_ff = %.3f" [expr {$femto * [dict get $params c_bus_vss]}]]
 puts [format "r_tie_kohm = %.1f" [expr {1e-3 * [dict get $params r_tie]}]]
 puts [format "v_limit_v = %.3f" [dict get $params v_limit]]
+puts [format "r_keep_mohm = %.3f" [expr {1e-6 * [dict get $params r_keep]}]]
+puts [format "c_keep_ff = %.3f" [expr {$femto * [dict get $params c_keep]}]]
 puts [format "g_follow_us = %.4f" [expr {1e6 * [dict get $network g_follow]}]]
 puts [format "offstate_error_db = %.3f" $transfer_db]
 puts [format "iso_min_db = %.2f" $iso_min]

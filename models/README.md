@@ -40,12 +40,15 @@ The gate has `c_gate` to cs, `c_ov_xdcr` and `c_ov_bus` to the drains and `c_cou
 
 With the switch off, XDCR and BUS couple to cs through `c_xdcr` and `c_bus`, and cs has `c_tie` (the 16 x 16 um MIM) and `c_cs` to ground. The tie `r_tie` runs from BUS to cs through a limiter, which passes current only while XDCR stands more than `v_limit` above cs, as the limiter nfet whose gate is XDCR does. While a set pulse runs, `g_restore` joins cs to BUS, as the restore device whose gate is the drive node does before the channels open. `g_restore` (50 uS) is a fixed value, not fitted. Each pin also has a shunt to ground (`c_xdcr_vss`, `c_bus_vss`).
 
+The element keeper joins XDCR to BUS in every state, as two halves of `r_keep` with `c_keep` to ground between them. It gives the off element the DC level of the bus and carries most of the coupling from BUS to XDCR over the whole band. Its bars and their wiring have capacitance along their length, so the keeper is an RC line whose coupling falls off above a few MHz, and `c_keep` stands for that line.
+
 ## Fit
 
 The model bench (`benches/model/run.tcl`) runs on the extracted core at each corner:
 
 - the on-resistance sweep of the ron testbench, with a test current of +/-100 uA at signal levels of 0.5 to 4.5 V in static mode, dynamic mode and 200 us later
-- two AC runs from 0.5 to 20 MHz with the switch held off, one driving XDCR and one driving BUS, with cs and g probed, and a lone tie capacitor of the same size. XDCR is held 2 V above the idle bus for these runs, so the limiter is fully on and the tie acts as a resistor. The same deck first solves the operating point at the idle bus level, where XDCR minus cs gives `v_limit`, and it runs the 18 tie bars alone with 1 V across them for `r_tie`
+- two AC runs from 0.5 to 20 MHz with the switch held off, one driving XDCR and one driving BUS, with cs and g probed, and a lone tie capacitor of the same size. XDCR is held 2 V above the idle bus for these runs, so the limiter is fully on and the tie acts as a resistor. The same deck first solves the operating point at the idle bus level, where XDCR minus cs gives `v_limit`, and it runs the 18 tie bars alone with 1 V across them for `r_tie` and the keeper alone with 1 V across it for `r_keep`
+- the same two AC runs on the keeper alone, at the DC levels of the pins, because the bars' resistance depends on the voltage across them. The keeper is taken from the core's own netlist (every res_xhigh_po of the core, with the capacitance of its inner nets and the far end of each capacitor grounded), so it carries the wiring of the drawn keeper
 
 `fit.tcl` turns these into parameters:
 
@@ -58,7 +61,11 @@ The model bench (`benches/model/run.tcl`) runs on the extracted core at each cor
 | `i_set`, `i_reset` | gate slew between 20 and 80 % of the set and reset edges, times the total gate capacitance |
 | `c_xdcr`, `c_bus`, `c_ov_xdcr`, `c_ov_bus`, `c_gate`, `g_latch`, `c_cs`, pin shunts | one least-squares solve of both AC runs over every frequency, with any part that comes out negative held at zero; the solve also takes the tie's conductance and the limiter's transconductance from XDCR, which only keep the other parts clean |
 | `r_tie`, `v_limit` | the lone tie bars, and XDCR minus cs at the idle operating point in static off |
+| `r_keep` | the keeper alone, 1 V across it |
+| `c_keep` | the keeper alone: a straight line through the origin of Im(-1 / (r y21)) against w r, with r = `r_keep` / 2, over every frequency of both AC runs |
 | `c_tie` | the lone tie capacitor |
+
+Before the solve, `fit.tcl` subtracts the pin currents of the keeper alone from those of the core. The keeper is thus a known term, and neither its coupling, which outweighs the rest of the network between the pins, nor its RC line behaviour can leak into the other parts. Its capacitance to ground is subtracted with it, so the pin shunts do not include it. The lone bars of the kit alone, without the drawn keeper's wiring, left enough of the keeper in the pin currents to halve `c_cs` at tt. The fit stops with an error if the core carries less than half of the lone keeper's coupling at the lowest frequency, which is the case for a netlist without the keeper.
 
 `vt` (0.8 V), `vgs_floor`, `i_hon`, `i_hoff`, `i_latch` and `vgs_latch` keep the defaults in `bhira_core.va`. The defaults of the fitted parameters are the tt fit.
 
@@ -66,7 +73,7 @@ The bench then runs the model through the same sweep and AC runs. It prints `ron
 
 ## Results
 
-Model bench on the extracted core, in the CI run of `make test` on 2026-12-22. `make model` in a fresh clone gave the same figures.
+Model bench on the extracted core, in the CI run of `make test` on 2026-12-22. `make model` in a fresh clone gave the same figures. These figures predate the element keeper, which changes `offstate_error_db` and `iso_min_db`.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
