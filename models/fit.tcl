@@ -330,7 +330,9 @@ proc fit::offstate {points c_couple} {
 # Fit the keeper's bars as two halves of r_keep with c_keep to ground between them
 # For that tee, the current into the held pin per volt at the driven one is
 # -1 / (r (2 + j w c_keep r)) with r = r_keep / 2, so Im(-1 / (r y)) = w c_keep r at every
-# frequency of both runs. A straight line through the origin gives c_keep.
+# frequency of both runs. A straight line through the origin gives c_keep. The drawn
+# keeper is a line, whose phase passes 90 degrees toward 20 MHz at slow, so the tee is a
+# fit over the band and not exact at any one frequency.
 proc fit::keeper {points r_keep} {
     if {![string is double -strict $r_keep] || $r_keep <= 0} {
         error "keeper resistance '$r_keep' is not positive"
@@ -339,6 +341,7 @@ proc fit::keeper {points r_keep} {
     set half [expr {0.5 * $r_keep}]
     set sum_xy 0.0
     set sum_xx 0.0
+    set lowest {}
     foreach point $points {
         if {![dict exists $point frequency] || ![string is double -strict [dict get $point frequency]]
                 || [dict get $point frequency] <= 0} {
@@ -353,13 +356,21 @@ proc fit::keeper {points r_keep} {
                 error "keeper $key is '[dict get $point $key]', not a complex number"
             }
             set size [expr {$re * $re + $im * $im}]
-            if {$size == 0 || $re >= 0} { error "keeper $key carries no current between the pins" }
+            if {$size == 0} { error "keeper $key carries no current between the pins" }
+            if {![dict exists $lowest $key] || [dict get $point frequency] < [lindex [dict get $lowest $key] 0]} {
+                dict set lowest $key [list [dict get $point frequency] $re]
+            }
 
             # Im(-1 / (r y)) for y = re + j im is im / (r |y|^2)
             set y [expr {$im / ($half * $size)}]
             set sum_xy [expr {$sum_xy + $x * $y}]
             set sum_xx [expr {$sum_xx + $x * $x}]
         }
+    }
+
+    # Check that each run carries the keeper's current through it at the lowest frequency
+    dict for {key record} $lowest {
+        if {[lindex $record 1] >= 0} { error "keeper $key flows the wrong way at [lindex $record 0] Hz" }
     }
     set c_keep [expr {$sum_xy / $sum_xx}]
     if {$c_keep < 0} { error "keeper fit gives a negative capacitance, $c_keep F" }
