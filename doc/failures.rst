@@ -251,6 +251,15 @@ Cause: the res_xhigh_po model computes its body resistance from the voltage acro
 
 Fix: both configurations that simulate the core pass ``noopiter`` to ngspice, so every operating point starts with gmin stepping. The nine glitch runs at tt then gave the same figures within 0.001 mV and no error.
 
+Model fit misread the drawn keeper
+----------------------------------
+
+With the kit's nine keeper bars alone subtracted from the core's pin currents, the model bench at tt found 389 fF of CS capacitance, against 777 fF for the core without a keeper, and stopped because that no longer covered the tie capacitor. At slow it refused the drawn keeper's transfer toward 20 MHz (model bench on the extracted core).
+
+Cause: the drawn keeper carries wiring capacitance on its inner nets and beside BUS and XDCR that the bare bars lack. What it left in the pin currents, about 1.6 nS of reactive transfer at 0.5 MHz, was a fifth of the rest of the network's own transfer. At slow the drawn keeper's phase passes 90 degrees near 20 MHz, which the fit's sign check took for a reversed current.
+
+Fix: the bench takes the keeper alone from the core's own netlist, with the capacitance of its inner nets, and the sign check looks at the lowest frequency only. The fitted parts then agree with the fit of the core without a keeper within 2 % at tt.
+
 Model bench failed in a path with capitals
 ------------------------------------------
 

@@ -127,3 +127,19 @@ proc um_li_via1 {x y} {
     um_square m2 $x $y 0.4
     um_square via1 $x $y 0.26
 }
+
+# Join the bars of a resistor array in series with met1 links at alternate ends
+# Bar k runs along the given axis with its centre line at first + pitch * k across it.
+# The link from an even bar spans even along the bars, from an odd bar odd.
+proc um_series_links {bars along first pitch even odd} {
+    for {set bar 0} {$bar < $bars - 1} {incr bar} {
+        set low [expr {$first + $pitch * $bar - 0.125}]
+        set high [expr {$first + $pitch * ($bar + 1) + 0.125}]
+        lassign [expr {$bar % 2 ? $odd : $even}] start stop
+        if {$along eq "y"} {
+            um_rect m1 $low $start $high $stop
+        } else {
+            um_rect m1 $start $low $stop $high
+        }
+    }
+}

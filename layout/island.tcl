@@ -259,21 +259,10 @@ proc draw_tie {x y} {
     um_device XRCS sky130_fd_pr__res_high_po_0p35 $x $y l 60 nx 18 guard 1 viagl 100
 
     # Chain the bars in series
-    # Odd links lie at the foot of the bars and even links at the head, so the
+    # Links from an even bar lie at the foot and from an odd bar at the head, so the
     # two free ends are both at the head.
-    set head_low [expr {$y + 29.89}]
-    set head_high [expr {$y + 32.105}]
-    set foot_low [expr {$y - 32.105}]
-    set foot_high [expr {$y - 29.89}]
-    for {set bar 0} {$bar < 17} {incr bar} {
-        set left [expr {$x - 7.11 + 0.83 * $bar - 0.125}]
-        set right [expr {$x - 7.11 + 0.83 * ($bar + 1) + 0.125}]
-        if {$bar % 2} {
-            um_rect m1 $left $head_low $right $head_high
-        } else {
-            um_rect m1 $left $foot_low $right $foot_high
-        }
-    }
+    um_series_links 18 y [expr {$x - 7.11}] 0.83 \
+        [list [expr {$y - 32.105}] [expr {$y - 29.89}]] [list [expr {$y + 29.89}] [expr {$y + 32.105}]]
 
     select top cell
 }

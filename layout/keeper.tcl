@@ -15,19 +15,8 @@ proc draw_keeper {x y} {
     # Chain the bars in series
     # Links from an even bar lie at the west heads and from an odd bar at the east
     # heads, so the free ends are the lowest bar's east head and the top bar's west head.
-    set west_outer [expr {$x - 32.105}]
-    set west_inner [expr {$x - 29.89}]
-    set east_inner [expr {$x + 29.89}]
-    set east_outer [expr {$x + 32.105}]
-    for {set bar 0} {$bar < 8} {incr bar} {
-        set low [expr {$y - 3.32 + 0.83 * $bar - 0.125}]
-        set high [expr {$y - 3.32 + 0.83 * ($bar + 1) + 0.125}]
-        if {$bar % 2} {
-            um_rect m1 $east_inner $low $east_outer $high
-        } else {
-            um_rect m1 $west_outer $low $west_inner $high
-        }
-    }
+    um_series_links 9 x [expr {$y - 3.32}] 0.83 \
+        [list [expr {$x - 32.105}] [expr {$x - 29.89}]] [list [expr {$x + 29.89}] [expr {$x + 32.105}]]
 
     select top cell
 }

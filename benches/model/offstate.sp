@@ -68,8 +68,8 @@ echo "offstate_keep_ohm $&keep_ohm"
 
 * Hold XDCR 2 V above the idle bus for the AC runs, so the tie limiter, whose gate is
 * XDCR, is fully on and the tie is the plain resistor that the network fit expects.
-* The lone keeper bars take the core keeper's levels, because their resistance depends on the
-* voltage across them.
+* The keeper alone takes the core keeper's levels, because its resistance depends on the
+* voltage across it.
 alter VX dc = 4.5
 alter VK dc = 4.5
 alter VKB dc = 2.5
