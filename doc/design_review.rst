@@ -152,7 +152,7 @@ The repaired core was reviewed on its extraction, with offs of 20 ms in both mod
 Crossings
 ---------
 
-``make crossings`` runs the row benches outside CI on the extracted core at five crossings of the specification's ranges: ss at 70 C, ff at 0 C and at 70 C with low supplies (1.62 V, 9.0 V), ss at 0 C with low resistors, and ff at 70 C with high resistors. Every row held, so no crossing needed a row of its own.
+``make crossings`` runs the row benches outside CI on the extracted core and the extracted bias at five crossings of the specification's ranges: ss at 70 C, ff at 0 C and at 70 C with low supplies (1.62 V, 9.0 V), ss at 0 C with low resistors, and ff at 70 C with high resistors. Every row held, so no crossing needed a row of its own. The figures are from the run at commit a71bc29.
 
 .. list-table::
    :header-rows: 1
@@ -161,31 +161,29 @@ Crossings
      - worst at the crossings
      - where
    * - ron
-     - 204.8 ohm
+     - 230.0 ohm
      - ss, 70 C
    * - glitch
-     - 1.50 mV
+     - 1.76 mV
      - ff, 70 C, low supplies
    * - isolation
-     - 69.2 dB
+     - 59.5 dB
      - ff, 70 C, low supplies
    * - vgs
-     - 4.03 V
+     - 3.29 V
      - ss, 0 C, low resistors
    * - island gates (vgs.island_v)
-     - 4.63 V
+     - 4.60 V
      - ss, 0 C, low resistors
    * - droop (70 C)
-     - 3.72 %
+     - 3.97 %
      - ff, high resistors
    * - startup
-     - 0.26 us
-     - ss, 0 C, low resistors
+     - 0.30 us
+     - ss, 70 C
    * - gate after power-up (startup.vgs_after_release_v)
-     - 0.21 V
-     - ff, 0 C, low supplies, 1 us ramps
-
-The gate after power-up at ff, 0 C with low supplies ends 0.21 V below CS after the 1 us ramps, against tens of microvolts elsewhere. The switch is then further off, and the row allows 0.5 V either way.
+     - 0.64 mV
+     - ss, 0 C, low resistors
 
 Design benches
 --------------

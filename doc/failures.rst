@@ -240,7 +240,7 @@ After 20 ms of static off with the bus idle the element stood 280 mV under the b
 
 Cause: the tie limiter feeds CS only while CS sits a threshold under the element, so the island has no DC return at the bus level and the off element has no DC path but the switch. In static off the limiter holds CS 1.2 to 1.3 V under the element while the hold-off surplus leaves the island, and M1, with no gate drive and that voltage across it, leaks the element into CS (about 0.3 nA at fast). In dynamic off the island's own leakage cannot leave through the one-way tie, so CS and the element rise. A native-threshold limiter halved the static drift and made the history glitch worse (schematic).
 
-Fix: an element keeper, nine res_xhigh_po bars from BUS to XDCR (3.98 Mohm at tt in the model bench's run of the keeper alone), gives the element the bus level in DC. It carries only M1's leakage and settles the element with a time constant of about 90 us. res_high_po would have needed 64 bars, four times the tie's area, so the keeper is a strip of nine bars across the top of the core, which adds 719 um2. A two-way tie with several pF on CS was rejected, because after a blocked burst it needs several pC of restore before the channels open. With the keeper the reselect after 20 ms of off is 1.30 to 1.60 mV at the corners and 1.31 mV at tt and 70 C, and the element stays within 1.1 mV of the bus (``make test`` at commit c2a431a, extracted core). The keeper costs isolation: 46.5 to 49.2 dB at 0.5 MHz and 59.5 to 61.9 dB at 3.5 MHz, where the core without it gave at least 67.8 dB over 0.5 to 10 MHz (review of the repaired core), and the reselect after twenty blocked 0.5 MHz bursts at fast rose from 9.2 to 11.7 mV (glitch_history). The off_drift bench now runs 20 ms of each off mode, and its rows off_drift, off_reselect and off_reselect_hot hold the drift and the reselect glitch at every corner and at tt and 70 C.
+Fix: an element keeper, nine res_xhigh_po bars from BUS to XDCR (3.98 Mohm at tt in the model bench's run of the keeper alone), gives the element the bus level in DC. It carries only M1's leakage and settles the element with a time constant of about 90 us. res_high_po would have needed 64 bars, four times the tie's area, so the keeper is a strip of nine bars across the top of the core, which adds 719 um2. A two-way tie with several pF on CS was rejected, because after a blocked burst it needs several pC of restore before the channels open. With the keeper the reselect after 20 ms of off is 1.30 to 1.60 mV at the corners and 1.31 mV at tt and 70 C, and the element stays within 1.1 mV of the bus (``make test`` at commit a13d385, extracted core). The keeper costs isolation: 46.5 to 49.2 dB at 0.5 MHz and 59.5 to 61.9 dB at 3.5 MHz, where the core without it gave at least 67.8 dB over 0.5 to 10 MHz (review of the repaired core), and the reselect after twenty blocked 0.5 MHz bursts at fast rose from 9.2 to 11.9 mV (glitch_history; ``signoff sim`` at fast at commit e633d8a against the same CI run). The off_drift bench now runs 20 ms of each off mode, and its rows off_drift, off_reselect and off_reselect_hot hold the drift and the reselect glitch at every corner and at tt and 70 C.
 
 Keeper model voided a mismatch run
 ----------------------------------

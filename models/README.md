@@ -73,19 +73,21 @@ The bench then runs the model through the same sweep and AC runs. It prints `ron
 
 ## Results
 
-Model bench on the extracted core, in the CI run of `make test` on 2026-12-22. `make model` in a fresh clone gave the same figures. These figures predate the element keeper, which changes `offstate_error_db` and `iso_min_db`.
+Model bench on the extracted core, in the CI run of `make test` at commit a13d385.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| `ron_error_pct` | 1.40 | 1.43 | 1.39 |
-| transistor on-resistance, worst (ohm) | 171.7 | 164.1 | 187.6 |
-| `ron_fit_ohm`, model at `vgs_clamp` | 165.4 | 158.2 | 180.1 |
-| `vgs_hold_v` | 3.644 | 3.664 | 3.724 |
-| `c_drain_ff` (XDCR to cs) | 8.1 | 8.5 | 5.8 |
-| `c_cs_ff` | 161 | 162 | 141 |
-| `c_tie_ff` | 522 | 588 | 459 |
-| `offstate_error_db` | 0.36 | 0.82 | 0.44 |
-| `iso_min_db`, least isolation over 1 to 10 MHz | 67.77 | 68.26 | 68.14 |
+| `ron_error_pct` | 2.69 | 2.29 | 3.22 |
+| transistor on-resistance, worst (ohm) | 191.3 | 182.7 | 208.8 |
+| `ron_fit_ohm`, model at `vgs_clamp` | 181.1 | 173.5 | 197.2 |
+| `vgs_hold_v` | 3.041 | 3.044 | 3.116 |
+| `c_drain_ff` (XDCR to cs) | 7.2 | 7.2 | 7.2 |
+| `c_cs_ff` | 254 | 262 | 225 |
+| `c_tie_ff` | 522 | 589 | 459 |
+| `r_keep_mohm` | 3.98 | 4.58 | 3.38 |
+| `c_keep_ff` | 13.3 | 15.1 | 11.3 |
+| `offstate_error_db` | 0.81 | 0.76 | 0.80 |
+| `iso_min_db`, least isolation over 1 to 10 MHz | 54.82 | 56.06 | 53.38 |
 | `scanline_errors`, of 128 events | 0 | 0 | 0 |
 
 ## Long records
