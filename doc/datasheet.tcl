@@ -1502,13 +1502,22 @@ proc datasheet::markdown {facts} {
 
     # Porting
     set area [dict get $core area]
+    set spans {}
+    foreach {name unit} {vgs V ron ohm} {
+        set result [result_of $results $name]
+        if {[dict get $result measured]} {
+            dict set spans $name [range_text [lmap entry [dict get $result entries] {dict get $entry value}] $unit]
+        } else {
+            dict set spans $name "(row $name not measured in this run)"
+        }
+    }
     lappend sections "## Porting"
     lappend sections "bhira-mux carries the second-generation switch of a tileable 1.75D array module (Tileable ultrasound array modules with multiplexing ASICs, section II.D) from 0.35 um 50 V CMOS to SKY130's 10 V drain-extended devices. The swing is reduced so that the signal plus the gate drive stays within the supply. The source resistors that cut charge injection are kept."
     lappend sections [markdown_table {change "published design" bhira-mux why} [list \
-        {voltage "+/-20 V supplies, 38 Vpp" "VHV 9 to 10 V, 4 Vpp around 2.5 V, about 4 V of gate drive" "signal plus gate drive must stay under VHV with 5 V gates"} \
+        [list voltage "+/-20 V supplies, 38 Vpp" "VHV 9 to 10 V, 4 Vpp around 2.5 V, [dict get $spans vgs] of gate drive during a pulse (vgs row)" "signal plus gate drive must stay under VHV with 5 V gates"] \
         {"body isolation" "high-voltage DMOS devices" "nfet_g5v0d10v5 in an isolated p-well over deep n-well, body on CS" "back-to-back bodies block either polarity"} \
-        {resistor "high-resistance poly" res_high_po "the kit's high-value poly with corner and mismatch models"} \
-        [list pitch "327 um x 382 um cell" "drawn core of [format %.0f $area] um2 (see Drawn core)" "10 V devices reach 170 ohm with 24 um per device"]]]
+        {resistor "high-resistance poly" "res_high_po, and res_xhigh_po for the element keeper" "the kit's high-value poly with corner and mismatch models"} \
+        [list pitch "327 um x 382 um cell" "drawn core of [format %.0f $area] um2 (see Drawn core)" "10 V devices reach [dict get $spans ron] over the corners with 24 um per device (ron row)"]]]
 
     return "[join $sections \n\n]\n"
 }

@@ -253,7 +253,7 @@ proc measure::keeper_netlist {text} {
 
 # Collect the two AC runs as off-state points, and the tie capacitor (F)
 # A row of the XDCR run holds i(VX), i(VB), v(cs), v(g), i(VMIM), i(VK) and i(VKB), a row
-# of the BUS run the same without i(VMIM). VK and VKB drive the lone keeper bars as VX
+# of the BUS run the same without i(VMIM). VK and VKB drive the keeper alone as VX
 # and VB drive the pins.
 proc measure::offstate_points {xdcr_run bus_run} {
     set first [read_complex $xdcr_run 7]
