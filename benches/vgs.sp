@@ -46,16 +46,36 @@ let g_dynamic = 1e30
 let gb_peak = 1e30
 let d_peak = 1e30
 let gd_peak = 1e30
-let g_bottom = 1e30
 meas tran g_static max vgs from=1.9u to=10u
 meas tran g_dynamic max vgs from=13.9u to=21u
 meas tran gb_peak max vgbs from=1.9u to=21u
 meas tran d_peak max vds from=1.9u to=21u
 meas tran gd_peak max vgd from=1.9u to=21u
-meas tran g_bottom min vgs from=6u to=8.5u
+
+* gate drive from below: the held level with the bus idle, 3.9 us after each select and just
+* before its second burst, and the least level while any of the four bursts passes
+let held_static = 1e30
+let held_dynamic = 1e30
+let burst_s1 = 1e30
+let burst_s2 = 1e30
+let burst_d1 = 1e30
+let burst_d2 = 1e30
+meas tran held_static find vgs at=5.9u
+meas tran held_dynamic find vgs at=17.9u
+meas tran burst_s1 min vgs from=2.2u to=4.5u
+meas tran burst_s2 min vgs from=6.0u to=8.3u
+meas tran burst_d1 min vgs from=14.2u to=16.5u
+meas tran burst_d2 min vgs from=18.0u to=20.3u
+if held_static > 1e29 | held_dynamic > 1e29 | burst_s1 > 1e29 | burst_s2 > 1e29 | burst_d1 > 1e29 | burst_d2 > 1e29
+  echo "vgs: a drive measure did not run"
+  quit 1
+end
+let held_min = min(held_static, held_dynamic)
+let burst_min = min(min(burst_s1, burst_s2), min(burst_d1, burst_d2))
+let drive_min = min(held_min, burst_min)
 
 * report only if every measure ran
-if g_static > 1e29 | g_dynamic > 1e29 | gb_peak > 1e29 | d_peak > 1e29 | gd_peak > 1e29 | g_bottom > 1e29
+if g_static > 1e29 | g_dynamic > 1e29 | gb_peak > 1e29 | d_peak > 1e29 | gd_peak > 1e29
   echo "vgs: a measure did not run"
   quit 1
 end
@@ -66,13 +86,16 @@ let g_peak = max(g_static, g_dynamic)
 let island = max(max(gb_peak, d_peak), gd_peak)
 echo "g_static_v = $&g_static"
 echo "g_dynamic_v = $&g_dynamic"
-echo "g_burst_min_v = $&g_bottom"
 echo "g_cs_v = $&g_peak"
 echo "gb_cs_v = $&gb_peak"
 echo "d_cs_v = $&d_peak"
 echo "g_d_v = $&gd_peak"
 echo "island_v = $&island"
 echo "max_v = $&g_peak"
+echo "held_static_v = $&held_static"
+echo "held_dynamic_v = $&held_dynamic"
+echo "burst_min_v = $&burst_min"
+echo "drive_min_v = $&drive_min"
 
 * island junctions over every edge
 * An island n+ node below CS forward-biases its junction into the p-well, the emitter of the
