@@ -10,7 +10,7 @@ namespace eval datasheet {
     # Rows in the order of the tables, with short names
     variable order {
         ron ron_stretch glitch glitch_stretch glitch_mismatch glitch_history off_drift off_reselect
-        off_reselect_hot isolation isolation_band vgs island_gate junction_forward island_below_cs droop ton deselect_delay iq_static iq_mismatch
+        off_reselect_hot isolation isolation_band vgs gate_drive island_gate junction_forward island_below_cs droop ton deselect_delay iq_static iq_mismatch
         scan scan_long startup powerup_off model_ron model_ron_max model_isolation model_scanline
         rtl_failures rtl_reset_unknowns flow_setup_slow flow_hold_slow flow_setup_fast flow_hold_fast
         flow_violations core_ron core_bus_cap bias_startup
@@ -28,6 +28,7 @@ namespace eval datasheet {
         isolation "off-isolation at 3.5 MHz"
         isolation_band "off-isolation over a band of burst frequencies"
         vgs "gate-source voltage during a 4 Vpp pulse"
+        gate_drive "least gate-source voltage, held and during a 4 Vpp pulse"
         island_gate "largest other island gate voltage during a 4 Vpp pulse"
         junction_forward "largest forward bias of an island junction at an edge"
         island_below_cs "deepest island n+ node below CS at an edge"
@@ -1503,7 +1504,7 @@ proc datasheet::markdown {facts} {
     # Porting
     set area [dict get $core area]
     set spans {}
-    foreach {name unit} {vgs V ron ohm} {
+    foreach {name unit} {gate_drive V ron ohm} {
         set result [result_of $results $name]
         if {[dict get $result measured]} {
             dict set spans $name [range_text [lmap entry [dict get $result entries] {dict get $entry value}] $unit]
@@ -1514,7 +1515,7 @@ proc datasheet::markdown {facts} {
     lappend sections "## Porting"
     lappend sections "bhira-mux carries the second-generation switch of a tileable 1.75D array module (Tileable ultrasound array modules with multiplexing ASICs, section II.D) from 0.35 um 50 V CMOS to SKY130's 10 V drain-extended devices. The swing is reduced so that the signal plus the gate drive stays within the supply. The source resistors that cut charge injection are kept."
     lappend sections [markdown_table {change "published design" bhira-mux why} [list \
-        [list voltage "+/-20 V supplies, 38 Vpp" "VHV 9 to 10 V, 4 Vpp around 2.5 V, [dict get $spans vgs] of gate drive during a pulse (vgs row)" "signal plus gate drive must stay under VHV with 5 V gates"] \
+        [list voltage "+/-20 V supplies, 38 Vpp" "VHV 9 to 10 V, 4 Vpp around 2.5 V, gate drive of [dict get $spans gate_drive] at its least while a pulse passes (gate_drive row)" "signal plus gate drive must stay under VHV with 5 V gates"] \
         {"body isolation" "high-voltage DMOS devices" "nfet_g5v0d10v5 in an isolated p-well over deep n-well, body on CS" "back-to-back bodies block either polarity"} \
         {resistor "high-resistance poly" "res_high_po, and res_xhigh_po for the element keeper" "the kit's high-value poly with corner and mismatch models"} \
         [list pitch "327 um x 382 um cell" "drawn core of [format %.0f $area] um2 (see Drawn core)" "10 V devices reach [dict get $spans ron] over the corners with 24 um per device (ron row)"]]]

@@ -148,6 +148,11 @@ The repaired core was reviewed on its extraction, with offs of 20 ms in both mod
      - breaks glitch
      - Element keeper, 4 Mohm res_xhigh_po from BUS to XDCR.
      - Rows off_drift, off_reselect, off_reselect_hot.
+   * - R23
+     - Least gate drive 2.91 to 3.00 V, where the specification gives about 4 V.
+     - costs margin
+     - None: a higher D clamp raises the reselect glitch after long off (Design failures, Gate drive stays near 3 V).
+     - Row gate_drive, unmet.
 
 Crossings
 ---------

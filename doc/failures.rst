@@ -269,3 +269,18 @@ Cause: ngspice lowercases the text of a .model line, so the absolute d_cosim pat
 
 Fix: the model bench writes the path relative to the project root, from which its decks run. The own test tests/cosim_path.tcl runs the sequencer from a folder whose path holds capitals.
 
+
+Gate drive stays near 3 V
+-------------------------
+
+The driver holds the switch at 3.05 V at tt with the bus idle, and its least gate-source voltage while a 4 Vpp burst passes is 2.93 V at tt, 2.91 V at slow and 3.00 V at fast (gate_drive row, ``signoff sim`` at commit 3112169, extracted core). The specification's driver gives about 4 V, which the row holds to 3.6 V.
+
+Cause: the peak-hold nfet sits in the switch p-well with its body on CS. At a set, G is 3.1 V over CS, so the diode's body effect keeps G 0.9 to 1.2 V under D at the end of the pulse, and the clamp stack holds D 4.1 to 4.3 V over CS (schematic). The end of the set pulse also kicks D 0.13 to 0.25 V over its clamp level for a few ns, which uses up part of the island_gate row's 5.0 V. G cannot be raised without raising D, and every extra volt of gate drive brings more channel charge into the element at turn-on.
+
+Three changes were tried, and each was left out:
+
+1. Clamp devices at l = 2 um instead of 1 um, with a 0.1 pF capacitor on the set mirror's gate against the kick (schematic). The least drive rose to 3.39, 3.52 and 3.73 V at slow, tt and fast, but D reached 4.89, 4.92 and 5.05 V over CS, which breaks the island_gate row at fast.
+2. A 0.2 pF capacitor on the set mirror's gate, one res_high_po_0p69 bar of R_S's size in series with the drive clamp, and a peak-hold diode four times wider (schematic). The least drive was 3.21, 3.27 and 3.37 V with D at most 4.78 V over the crossings, but the reselect glitch after 20 ms of static off rose from 1.47 to 1.85 mV at fast and turn-on at slow from 110 to 166 ns. The capacitor alone gave the same glitch rise, because it delays the set push behind the set pull. The wider diode alone raised the off drift at fast from 0.35 to 0.50 mV. The bar alone took D to 4.95 V at ss, 0 C and low resistance.
+3. Clamp devices at l = 1.35 um and a 2 x 2 um MIM capacitor from HON to the hold-on leg, which lifts that leg's node as HON rises and removes the static half of the kick, drawn with DRC and LVS clean (extracted core, on top of commit 3112169). The least drive rose to 3.08, 3.14 and 3.28 V, with D at most 4.57 V at the corners and 4.74 V at ss, 0 C and low resistance. The reselect glitch after 20 ms of static off at fast rose from 1.60 to 1.89 mV. The capacitor alone left it at 1.60 mV, and the longer clamp alone gave 1.88 mV.
+
+The first breaks a row, and the other two worsen the glitch after a long off or the off drift by more than a tenth, so the driver is unchanged. From the third change, the reselect glitch at fast grows by about 1.1 mV for each volt of drive, so a tenth of that glitch allows about 0.15 V more drive. Reaching 3.6 V at slow would also need D about 4.95 V over CS, and the lower resistors at ss and 0 C lift D another 0.15 to 0.2 V, past the island_gate row's 5.0 V. The gate_drive row stays listed in signoff/pending with its best figure.
