@@ -1571,10 +1571,21 @@ proc datasheet::readme_table {results spec words} {
         set state [expr {[margin [dict get $result sense] [dict get $result limit] $worst] >= 0 ? "met" : "not met"}]
         lappend stretch "[dict get $result label] [dict get $result limit_text] is $state ([number $worst] worst)"
     }
+    set missed {}
+    foreach result $results {
+        if {[dict get $result stretch] || ![dict get $result measured]} { continue }
+        set worst [dict get [worst_entry [dict get $result entries] [dict get $result sense]] value]
+        if {[margin [dict get $result sense] [dict get $result limit] $worst] < 0} {
+            lappend missed "[dict get $result label] [dict get $result limit_text] ([number $worst] worst)"
+        }
+    }
     set legend {}
     set index 0
     foreach source $sources { lappend legend "([incr index]) $source" }
     set text "Figures of `make test`, $words. Sources: [join $legend {, }].\n\n[markdown_table {figure limit tt slow fast source} $rows]"
+    if {[llength $missed]} {
+        append text "\n\nRows missed in this run, each listed in signoff/pending with its reason: [join $missed {, }]."
+    }
     if {[llength $stretch]} {
         append text "\n\nStretch rows, which gate nothing: [join $stretch {, }]."
     }

@@ -153,6 +153,11 @@ The repaired core was reviewed on its extraction, with offs of 20 ms in both mod
      - costs margin
      - None: a higher D clamp raises the reselect glitch after long off (Design failures, Gate drive stays near 3 V).
      - Row gate_drive, unmet.
+   * - R25
+     - README and datasheet gave tables, plots and figures of an earlier circuit.
+     - wrong statements
+     - Tables, plots and hand figures from the final CI run, mismatch and crossings from their runs on the landed circuit.
+     - ``make datasheet``
 
 Crossings
 ---------

@@ -365,3 +365,21 @@ set keys [list [datasheet::source_key sources "extracted core"] [datasheet::sour
     [datasheet::source_key sources "extracted core"]]
 set ok [expr {$keys eq {(1) (2) (1)} && $sources eq {{extracted core} model}}]
 report "datasheet README source legend numbers each source once" $ok "got $keys and $sources"
+
+# README table names a missed row and only that row, whichever way its limit points
+proc datasheet_result {name sense limit text values} {
+    return [dict create name $name bench $name sense $sense limit $limit limit_text $text stretch 0 \
+        label "$name (V)" measured 1 entries [datasheet_entries {*}$values] source "extracted core"]
+}
+set results [list \
+    [datasheet_result low_met min 3.6 "at least 3.6" {tt 3.7 slow 3.61 fast 3.8}] \
+    [datasheet_result low_missed min 3.6 "at least 3.6" {tt 2.93 slow 2.91 fast 3.0}] \
+    [datasheet_result high_met max 5 "at most 5" {tt 4.4 slow 4.9 fast 4.3}] \
+    [datasheet_result high_missed max 5 "at most 5" {tt 4.4 slow 5.2 fast 4.3}]]
+set ok [expr {![catch {datasheet::readme_table $results "" "made now"} text]
+    && [string match "*Rows missed in this run, each listed in signoff/pending with its reason: low_missed (V) at least 3.6 (2.91 worst), high_missed (V) at most 5 (5.2 worst).*" $text]
+    && ![string match "*low_met (V) at least*worst)*" $text]}]
+report "datasheet README table names its missed rows" $ok "got: $text"
+set ok [expr {![catch {datasheet::readme_table [lrange $results 0 0] "" "made now"} text]
+    && ![string match "*Rows missed*" $text]}]
+report "datasheet README table of met rows names no miss" $ok "got: $text"
