@@ -37,7 +37,7 @@ In both modes the element keeper, nine res_xhigh_po bars of about 4 Mohm in all 
 
 The hold currents are those of the push and pull design bench at tt on the schematic driver (design review, section Design benches). HON and HOFF drop the cycle before an opposite pulse.
 
-The plot run benches/plots/hold_off.sp (extracted core, extracted bias) holds the switch off in dynamic mode at 70 C for 200 us. It was made 2026-12-22 22:36 UTC on commit ccaf64d, whose tree was clean. GB stood 1.033 to 1.34 V above CS 100 us after the deselect and 0.9188 to 1.213 V after 200 us. It fell below 1 V after 118.9 us at fast, and stayed above 1 V for the whole 200 us at tt and slow. G stayed within 1.005 uV of CS, and a blocked 4 Vpp burst 200 us after the deselect lifted it at most 0.1502 V above CS. The review of the first cut found GB below 1 V within about 100 us on the schematic. On the extracted core GB decays more slowly, which leaves MN1 further on.
+The plot run benches/plots/hold_off.sp (extracted core, extracted bias) holds the switch off in dynamic mode at 70 C for 200 us. It was made 2026-12-23 00:21 UTC on commit 6582ecd, whose tree was clean. GB stood 1.033 to 1.34 V above CS 100 us after the deselect and 0.9188 to 1.213 V after 200 us. It fell below 1 V after 118.9 us at fast, and stayed above 1 V for the whole 200 us at tt and slow. G stayed within 1.005 uV of CS, and a blocked 4 Vpp burst 200 us after the deselect lifted it at most 0.1502 V above CS. The review of the first cut found GB below 1 V within about 100 us on the schematic. On the extracted core GB decays more slowly, which leaves MN1 further on.
 
 ![GB and G in dynamic off at 70 C](hold_off.png)
 
@@ -124,7 +124,7 @@ A switch held on in dynamic mode draws no hold current, so its gate droops. Refr
 
 ## Results
 
-The figures below come from `signoff run signoff/bhira_mux.toml` in `make test`, made 2026-12-22 22:35 UTC on commit ccaf64d, whose tree was clean. All 31 inputs that its report.json records match that checkout. Its verdict was SIGNOFF OPEN.
+The figures below come from `signoff run signoff/bhira_mux.toml` in `make test`, made 2026-12-23 00:19 UTC on commit 6582ecd, whose tree was clean. All 31 inputs that its report.json records match that checkout. Its verdict was SIGNOFF OPEN.
 
 The source column names the netlist of each figure, as read from the netlists of its runs. In every bench that holds the core, the core is the Magic extraction of the drawn layout (capacitance only). The bias reference is extracted from its own drawn layout too. The kit's pin buffers stay schematics, which is why signoff reports these rows as met on the schematic. The typical column is the value at tt. The margin is the distance from the worst value to the limit, with its share of the limit. A stretch row gates nothing.
 
@@ -142,6 +142,7 @@ The source column names the netlist of each figure, as read from the netlists of
 | off-isolation at 3.5 MHz (dB) | at least 40 | 60.81 | 59.51 | fast | 19.51 dB (49 %) | met | extracted core, extracted bias |
 | off-isolation over a band of burst frequencies (dB) | at least 40 | 48.01 | 46.46 | fast | 6.457 dB (16 %) | met | extracted core, extracted bias |
 | gate-source voltage during a 4 Vpp pulse (V) | at most 5 | 3.149 | 3.219 | fast | 1.781 V (36 %) | met | extracted core, extracted bias |
+| least gate-source voltage, held and during a 4 Vpp pulse (V) | at least 3.6 | 2.934 | 2.914 | slow | -0.6856 V (-19 %) | missed on the schematic | extracted core, extracted bias |
 | largest other island gate voltage during a 4 Vpp pulse (V) | at most 5 | 4.397 | 4.465 | slow | 0.5351 V (11 %) | met | extracted core, extracted bias |
 | largest forward bias of an island junction at an edge (V) | at most 0.5 | 0.2027 | 0.2327 | fast | 0.2673 V (53 %) | met | extracted core, extracted bias |
 | deepest island n+ node below CS at an edge (V) | at most 0.3 | 0.2027 | 0.2327 | fast | 0.06726 V (22 %) | met | extracted core, extracted bias |
@@ -168,7 +169,7 @@ The source column names the netlist of each figure, as read from the netlists of
 
 ### Further characteristics
 
-The figures below are bound by no row. They are read from the run logs of the same `make test` runs as the rows above (bhira_mux and the drawn core), and from the hold_on plot runs of `make datasheet`, made 2026-12-22 22:37 UTC on commit ccaf64d, whose tree had uncommitted changes. The hold runs select the switch in dynamic mode at 70 C and follow its gate for 2 ms. The BUS capacitance with the switch off is also the drawn core's own row core_bus_cap.
+The figures below are bound by no row. They are read from the run logs of the same `make test` runs as the rows above (bhira_mux and the drawn core), and from the hold_on plot runs of `make datasheet`, made 2026-12-23 00:21 UTC on commit 6582ecd, whose tree had uncommitted changes. The hold runs select the switch in dynamic mode at 70 C and follow its gate for 2 ms. The BUS capacitance with the switch off is also the drawn core's own row core_bus_cap.
 
 | characteristic | typical | worst | where | source |
 |---|---|---|---|---|
@@ -187,7 +188,7 @@ The figures below are bound by no row. They are read from the run logs of the sa
 
 ### Drawn core
 
-The drawn core is judged alone, with the bias schematic and kit-cell pin drivers around it, by `signoff run signoff/bhira_core.toml` in `make test`, made 2026-12-22 22:27 UTC on commit ccaf64d, whose tree was clean. All 11 inputs that its report.json records match that checkout. Its verdict was SIGNOFF PASS.
+The drawn core is judged alone, with the bias schematic and kit-cell pin drivers around it, by `signoff run signoff/bhira_core.toml` in `make test`, made 2026-12-23 00:11 UTC on commit 6582ecd, whose tree was clean. All 11 inputs that its report.json records match that checkout. Its verdict was SIGNOFF PASS.
 
 | figure | limit | typical | worst | where | margin | status | source |
 |---|---|---|---|---|---|---|---|
@@ -201,7 +202,7 @@ The drawn core is judged alone, with the bias schematic and kit-cell pin drivers
 
 The picture is rendered by `make core-png` from build/layout/bhira_core.gds.
 
-The outline of bhira_core is 84.55 um wide and 123.2 um high, as drawn in build/layout/bhira_core.gds. Its ports are the labels below, read from that file by doc/core_pins.py (2026-12-22 22:37 UTC). Positions are in um from the lower left corner of the outline, and a label more than 5 um from every edge is marked inside.
+The outline of bhira_core is 84.55 um wide and 123.2 um high, as drawn in build/layout/bhira_core.gds. Its ports are the labels below, read from that file by doc/core_pins.py (2026-12-23 00:21 UTC). Positions are in um from the lower left corner of the outline, and a label more than 5 um from every edge is marked inside.
 
 | port | edge | x (um) | y (um) | layer |
 |---|---|---|---|---|
@@ -218,7 +219,7 @@ The outline of bhira_core is 84.55 um wide and 123.2 um high, as drawn in build/
 
 ### Drawn bias
 
-The drawn bias reference is judged alone, loaded by the leg gates of two cores, by `signoff run signoff/bhira_bias.toml` in `make test`, made 2026-12-22 22:26 UTC on commit ccaf64d, whose tree was clean. All 4 inputs that its report.json records match that checkout. Its verdict was SIGNOFF PASS.
+The drawn bias reference is judged alone, loaded by the leg gates of two cores, by `signoff run signoff/bhira_bias.toml` in `make test`, made 2026-12-23 00:11 UTC on commit 6582ecd, whose tree was clean. All 4 inputs that its report.json records match that checkout. Its verdict was SIGNOFF PASS.
 
 | figure | limit | typical | worst | where | margin | status | source |
 |---|---|---|---|---|---|---|---|
@@ -227,7 +228,7 @@ The drawn bias reference is judged alone, loaded by the leg gates of two cores, 
 | LVS against the schematic, bhira_bias | match |  | 9 devices and 4 ports match |  |  | met | drawn layout |
 | area (um2) |  |  | 2152 |  |  |  | drawn layout |
 
-The outline of bhira_bias is 24.79 um wide and 86.83 um high, as drawn in build/layout/bhira_bias.gds. Its ports are the labels below, read from that file by doc/core_pins.py (2026-12-22 22:37 UTC). Positions are in um from the lower left corner of the outline, and a label more than 5 um from every edge is marked inside.
+The outline of bhira_bias is 24.79 um wide and 86.83 um high, as drawn in build/layout/bhira_bias.gds. Its ports are the labels below, read from that file by doc/core_pins.py (2026-12-23 00:21 UTC). Positions are in um from the lower left corner of the outline, and a label more than 5 um from every edge is marked inside.
 
 | port | edge | x (um) | y (um) | layer |
 |---|---|---|---|---|
@@ -242,19 +243,19 @@ The element voltage at the edges and the gate-source voltage during a burst are 
 
 ![On-resistance against bus level](ron_levels.png)
 
-On-resistance against the bus level in static mode (solid) and dynamic mode (dashed). Each mode is selected with the bus idle at 2.5 V, and the bus is then stepped from 0.5 to 4.5 V in 0.25 V steps of 4 us. The highest is 206.9 ohm at 4.5 V in dynamic mode at fast. Plot run benches/plots/ron_levels.sp (extracted core, extracted bias), made 2026-12-22 22:36 UTC on commit ccaf64d, whose tree was clean.
+On-resistance against the bus level in static mode (solid) and dynamic mode (dashed). Each mode is selected with the bus idle at 2.5 V, and the bus is then stepped from 0.5 to 4.5 V in 0.25 V steps of 4 us. The highest is 206.9 ohm at 4.5 V in dynamic mode at fast. Plot run benches/plots/ron_levels.sp (extracted core, extracted bias), made 2026-12-23 00:20 UTC on commit 6582ecd, whose tree was clean.
 
 ![Element voltage at the select edges](edges.png)
 
-Element voltage at the four select edges with the bus idle, against its level 5 ns before the edge. The largest excursion is 1.689 mV (static turn-on, fast). Waveform of the glitch row's runs, benches/glitch.sp (extracted core, extracted bias), made 2026-12-22 22:28 UTC on commit ccaf64d, whose tree was clean.
+Element voltage at the four select edges with the bus idle, against its level 5 ns before the edge. The largest excursion is 1.689 mV (static turn-on, fast). Waveform of the glitch row's runs, benches/glitch.sp (extracted core, extracted bias), made 2026-12-23 00:13 UTC on commit 6582ecd, whose tree was clean.
 
 ![Switch gate-source voltage during a burst](vgs_burst.png)
 
-Switch gate-source voltage while a 4 Vpp burst at 3.5 MHz passes, 200 ns after a static and a dynamic select. The peak is 3.219 V (static mode, fast), over both bursts of each mode in the row's run. Waveform of the vgs row's runs, benches/vgs.sp (extracted core, extracted bias), made 2026-12-22 22:29 UTC on commit ccaf64d, whose tree was clean.
+Switch gate-source voltage while a 4 Vpp burst at 3.5 MHz passes, 200 ns after a static and a dynamic select. The peak is 3.219 V (static mode, fast), over both bursts of each mode in the row's run. Waveform of the vgs row's runs, benches/vgs.sp (extracted core, extracted bias), made 2026-12-23 00:14 UTC on commit 6582ecd, whose tree was clean.
 
 ![Off-isolation spectrum](isolation_spectrum.png)
 
-Off-isolation from the bus to the element over 0.5 to 20 MHz, from the model's long record (written 2026-12-22 22:35 UTC, build/datasheet/spectrum.dat). Each point is an 8-cycle 4 Vpp burst, judged by peak-to-peak as in the isolation row. At 3.5 MHz the model gives 61.67 to 64.67 dB over the corners, against 59.51 dB worst from the extracted core in the isolation row. The lowest point of the record is 46.57 dB at 0.5 MHz (fast).
+Off-isolation from the bus to the element over 0.5 to 20 MHz, from the model's long record (written 2026-12-23 00:19 UTC, build/datasheet/spectrum.dat). Each point is an 8-cycle 4 Vpp burst, judged by peak-to-peak as in the isolation row. At 3.5 MHz the model gives 61.67 to 64.67 dB over the corners, against 59.51 dB worst from the extracted core in the isolation row. The lowest point of the record is 46.57 dB at 0.5 MHz (fast).
 
 ## Mismatch and crossings
 
@@ -284,7 +285,7 @@ bhira-mux carries the second-generation switch of a tileable 1.75D array module 
 
 | change | published design | bhira-mux | why |
 |---|---|---|---|
-| voltage | +/-20 V supplies, 38 Vpp | VHV 9 to 10 V, 4 Vpp around 2.5 V, 3.137 to 3.219 V of gate drive during a pulse (vgs row) | signal plus gate drive must stay under VHV with 5 V gates |
+| voltage | +/-20 V supplies, 38 Vpp | VHV 9 to 10 V, 4 Vpp around 2.5 V, gate drive of 2.914 to 3.005 V at its least while a pulse passes (gate_drive row) | signal plus gate drive must stay under VHV with 5 V gates |
 | body isolation | high-voltage DMOS devices | nfet_g5v0d10v5 in an isolated p-well over deep n-well, body on CS | back-to-back bodies block either polarity |
 | resistor | high-resistance poly | res_high_po, and res_xhigh_po for the element keeper | the kit's high-value poly with corner and mismatch models |
 | pitch | 327 um x 382 um cell | drawn core of 10418 um2 (see Drawn core) | 10 V devices reach 182.7 to 208.8 ohm over the corners with 24 um per device (ron row) |
