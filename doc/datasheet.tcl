@@ -1584,7 +1584,7 @@ proc datasheet::readme_table {results spec words} {
     foreach source $sources { lappend legend "([incr index]) $source" }
     set text "Figures of `make test`, $words. Sources: [join $legend {, }].\n\n[markdown_table {figure limit tt slow fast source} $rows]"
     if {[llength $missed]} {
-        append text "\n\nRows missed in this run, each listed in signoff/pending with its reason: [join $missed {, }]."
+        append text "\n\nRows missed in this run: [join $missed {, }]."
     }
     if {[llength $stretch]} {
         append text "\n\nStretch rows, which gate nothing: [join $stretch {, }]."

@@ -377,7 +377,7 @@ set results [list \
     [datasheet_result high_met max 5 "at most 5" {tt 4.4 slow 4.9 fast 4.3}] \
     [datasheet_result high_missed max 5 "at most 5" {tt 4.4 slow 5.2 fast 4.3}]]
 set ok [expr {![catch {datasheet::readme_table $results "" "made now"} text]
-    && [string match "*Rows missed in this run, each listed in signoff/pending with its reason: low_missed (V) at least 3.6 (2.91 worst), high_missed (V) at most 5 (5.2 worst).*" $text]
+    && [string match "*Rows missed in this run: low_missed (V) at least 3.6 (2.91 worst), high_missed (V) at most 5 (5.2 worst).*" $text]
     && ![string match "*low_met (V) at least*worst)*" $text]}]
 report "datasheet README table names its missed rows" $ok "got: $text"
 set ok [expr {![catch {datasheet::readme_table [lrange $results 0 0] "" "made now"} text]

@@ -67,7 +67,7 @@ Figures of `make test`, made 2026-12-23 00:19 UTC on commit 6582ecd, whose tree 
 | hold slack, fast corner (ns) | at least 0 | 0.1023 |  |  | (6) |
 | routing, DRC and antenna violations after the flow | at most 0 | 0 |  |  | (6) |
 
-Rows missed in this run, each listed in signoff/pending with its reason: least gate-source voltage, held and during a 4 Vpp pulse (V) at least 3.6 (2.914 worst).
+Rows missed in this run: least gate-source voltage, held and during a 4 Vpp pulse (V) at least 3.6 (2.914 worst).
 
 Stretch rows, which gate nothing: on-resistance, stretch (ohm) at most 250 is met (208.8 worst), peak glitch, stretch (mV) at most 5 is met (1.689 worst).
 
