@@ -1565,17 +1565,14 @@ proc datasheet::readme_table {results spec words} {
         }
     }
     set stretch {}
-    foreach result $results {
-        if {![dict get $result stretch] || ![dict get $result measured]} { continue }
-        set worst [dict get [worst_entry [dict get $result entries] [dict get $result sense]] value]
-        set state [expr {[margin [dict get $result sense] [dict get $result limit] $worst] >= 0 ? "met" : "not met"}]
-        lappend stretch "[dict get $result label] [dict get $result limit_text] is $state ([number $worst] worst)"
-    }
     set missed {}
     foreach result $results {
-        if {[dict get $result stretch] || ![dict get $result measured]} { continue }
+        if {![dict get $result measured]} { continue }
         set worst [dict get [worst_entry [dict get $result entries] [dict get $result sense]] value]
-        if {[margin [dict get $result sense] [dict get $result limit] $worst] < 0} {
+        set met [expr {[margin [dict get $result sense] [dict get $result limit] $worst] >= 0}]
+        if {[dict get $result stretch]} {
+            lappend stretch "[dict get $result label] [dict get $result limit_text] is [expr {$met ? "met" : "not met"}] ([number $worst] worst)"
+        } elseif {!$met} {
             lappend missed "[dict get $result label] [dict get $result limit_text] ([number $worst] worst)"
         }
     }

@@ -252,8 +252,8 @@ proc fit::offstate {points c_couple} {
         set equations [list \
             [list [list c_xdcr [cmul $jw [csub $one $cs1]] c_ov_xdcr [cmul $jw [csub $one $g1]] \
                 c_xdcr_vss $jw] $y11 $y11] \
-            [list [list c_bus [cmul $jw $cs1] g_tie $cs1 g_follow [csub $cs1 $one] c_ov_bus [cmul $jw $g1] \
-               ] [cmul $minus $y21] $y21] \
+            [list [list c_bus [cmul $jw $cs1] g_tie $cs1 g_follow [csub $cs1 $one] c_ov_bus [cmul $jw $g1]] \
+                [cmul $minus $y21] $y21] \
             [list [list c_xdcr [cmul $jw [csub $one $cs1]] c_gate [cmul $jw [csub $g1 $cs1]] \
                 g_latch [csub $g1 $cs1] c_bus [cmul $jw [cmul $minus $cs1]] g_tie [cmul $minus $cs1] \
                 g_follow [csub $one $cs1] c_cs_total [cmul $jw [cmul $minus $cs1]]] {0 0} $y11] \
@@ -262,8 +262,7 @@ proc fit::offstate {points c_couple} {
                 [cmul $couple $g1] $y11] \
             [list [list c_bus [cmul $jw [csub $one $cs2]] g_tie [csub $one $cs2] g_follow [cmul $minus $cs2] \
                 c_ov_bus [cmul $jw [csub $one $g2]] c_bus_vss $jw] $y22 $y22] \
-            [list [list c_xdcr [cmul $jw $cs2] c_ov_xdcr [cmul $jw $g2]] \
-                [cmul $minus $y12] $y12] \
+            [list [list c_xdcr [cmul $jw $cs2] c_ov_xdcr [cmul $jw $g2]] [cmul $minus $y12] $y12] \
             [list [list c_bus [cmul $jw [csub $one $cs2]] g_tie [csub $one $cs2] g_follow [cmul $minus $cs2] \
                 c_gate [cmul $jw [csub $g2 $cs2]] g_latch [csub $g2 $cs2] \
                 c_xdcr [cmul $jw [cmul $minus $cs2]] c_cs_total [cmul $jw [cmul $minus $cs2]]] {0 0} $y22] \
