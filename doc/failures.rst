@@ -139,11 +139,12 @@ Fix: the short scan places breakpoints every 0.25 ns only over the 2 ns after ea
 Layout rules met while drawing the core
 ---------------------------------------
 
-Magic's full rules and the kit's KLayout deck reported three kinds of error on the first drawings of the blocks.
+Magic's full rules and the kit's KLayout decks reported four kinds of error on drawings of the blocks.
 
 - Every n-diffusion of the legs must lie within 15 um of a substrate tap. Two tap strips, under and over the leg transistors, were added, which made the legs block 2 um taller.
 - The thick-oxide marker that each generated 5 V device carries left gaps under 0.7 um between neighbouring devices on the island, which KLayout's rule hvi.2a refuses. The devices are spaced so that the markers either touch or keep 0.7 um.
 - Unrelated met3 must keep 1.34 um from a MIM capacitor (capm.11), so the CS port of the mirror block sits in its corner and the other ports keep clear of the plates.
+- Diffusion and tap outside an HVI marker must keep 0.18 um from it (hvdifftap.23 of the kit's full KLayout runset, which the manufacturing deck of the sign-off DRC does not carry). The island's marker encloses its p-tap ring by 0.185 um, so the keeper's guard ring sits 0.365 um above that ring, and `make test` runs the runset's HVI rules on the drawn core.
 
 A clamp stack drawn with shared diffusion could not tie each diode's gate to its own strip within the li spacing rules, so each stack is one generator call of three fingers without shared diffusion, wired in series.
 

@@ -49,10 +49,11 @@ proc draw_core {} {
     draw_tie $tie_x $tie_y
 
     # Set the keeper strip over the blocks, flush with the island's east HVI edge
-    # Its LV guard ring sits the 0.27 um diffusion spacing above the island's MV ring.
-    # That leaves the two psdm edges 0.02 um apart, which Magic merges on GDS output.
+    # Its LV guard ring sits the 0.18 um HVI to diffusion spacing above the island's
+    # HVI, which encloses the island's MV ring by 0.185 um. That leaves the two psdm
+    # edges 0.115 um apart, which Magic merges on GDS output.
     set keeper_x [expr {$island_x + $x1 - $x0 + 0.185 - 32.855}]
-    set keeper_y [expr {$core_top + 0.27 + 4.145}]
+    set keeper_y [expr {$core_top + 0.185 + 0.18 + 4.145}]
     draw_keeper $keeper_x $keeper_y
 
     # Place the blocks in an empty core cell

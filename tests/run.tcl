@@ -51,6 +51,10 @@ source tests/model_fit.tcl
 source tests/records.tcl
 source tests/cosim_path.tcl
 
+# Layout rules the sign-off deck does not carry
+puts "layout rules"
+source tests/layout_rules.tcl
+
 puts ""
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -98,7 +98,7 @@ The drawn bias alone, in its own configuration (`signoff run signoff/bhira_bias.
 
 <!-- end of the generated results table -->
 
-The core's DRC runs Magic's full rules and the kit's KLayout deck. The open items, with their reasons, are listed in `signoff/pending`, which `make test` prints. It is empty when every row is met.
+The core's DRC in `signoff run` runs Magic's full rules and the kit's KLayout manufacturing deck. That deck does not carry the rules of the kit's full KLayout runset on the HVI marker against diffusion and tap (hvdifftap.21 to hvdifftap.23), so `make test` runs those three rules on the drawn core (tests/hvi_rules.drc, called by tests/layout_rules.tcl), and a planted keeper 0.085 um from the island's marker must be reported. The bias reference is drawn with 1.8 V devices only and carries no HVI. Neither deck runs antenna rules here, and no density rules are run on the core. The open items, with their reasons, are listed in `signoff/pending`, which `make test` prints. It is empty when every row is met.
 
 `make datasheet` writes the datasheet, [doc/datasheet.md](doc/datasheet.md), from the last `make test`, with the pin timing, the margin of every row, the model's records and plots of the extracted core. It also rewrites the tables above from the same run.
 
@@ -142,7 +142,7 @@ make test
 | target | what it does |
 |---|---|
 | `make layout` | draws the core with Magic into build/layout/bhira_core.gds |
-| `make drc` | DRC of the core in Magic's full rules and the kit's KLayout deck |
+| `make drc` | DRC of the core and the bias in Magic's full rules and the kit's KLayout manufacturing deck (the HVI rules run in `make test`) |
 | `make lvs` | Magic extraction and netgen match against cells/bhira_core.spice |
 | `make pex` | capacitance extraction, written to build/extracted/bhira_core.spice |
 | `make rtl` | the sequencer testbench in Icarus Verilog and Verilator |
