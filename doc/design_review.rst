@@ -162,7 +162,7 @@ The repaired core was reviewed on its extraction, with offs of 20 ms in both mod
 Crossings
 ---------
 
-``make crossings`` runs the row benches outside CI on the extracted core and the extracted bias at five crossings of the specification's ranges: ss at 70 C, ff at 0 C and at 70 C with low supplies (1.62 V, 9.0 V), ss at 0 C with low resistors, and ff at 70 C with high resistors. Every row held, so no crossing needed a row of its own. The figures are from the run at commit a71bc29.
+``make crossings`` runs the row benches outside CI on the extracted core and the extracted bias at five crossings of the specification's ranges: ss at 70 C, ff at 0 C and at 70 C with low supplies (1.62 V, 9.0 V), ss at 0 C with low resistors, and ff at 70 C with high resistors. Every row held but gate_drive, which is unmet at the corners as well (R23), so no crossing needed a row of its own. The figures are from the run at commit 976f12e.
 
 .. list-table::
    :header-rows: 1
@@ -182,18 +182,27 @@ Crossings
    * - vgs
      - 3.29 V
      - ss, 0 C, low resistors
+   * - gate drive (vgs.drive_min_v), unmet
+     - 2.82 V
+     - ff, 70 C, high resistors
    * - island gates (vgs.island_v)
      - 4.60 V
      - ss, 0 C, low resistors
+   * - island junction forward bias (vgs.junction_fwd_v)
+     - 0.21 V
+     - ss, 0 C, low resistors
+   * - island n+ node below CS (vgs.below_cs_v)
+     - 0.21 V
+     - ss, 0 C, low resistors
    * - droop (70 C)
      - 3.97 %
-     - ff, high resistors
+     - ff, 70 C, high resistors
    * - startup
      - 0.30 us
-     - ss, 70 C
-   * - gate after power-up (startup.vgs_after_release_v)
-     - 0.64 mV
      - ss, 0 C, low resistors
+   * - gate after power-up (startup.vgs_after_release_v)
+     - 0.017 mV
+     - ss, 70 C
 
 Design benches
 --------------

@@ -37,7 +37,7 @@ In both modes the element keeper, nine res_xhigh_po bars of about 4 Mohm in all 
 
 The hold currents are those of the push and pull design bench at tt on the schematic driver (design review, section Design benches). HON and HOFF drop the cycle before an opposite pulse.
 
-The plot run benches/plots/hold_off.sp (extracted core, extracted bias) holds the switch off in dynamic mode at 70 C for 200 us. It was made 2026-12-23 00:46 UTC on commit 3aca602, whose tree was clean. GB stood 1.033 to 1.34 V above CS 100 us after the deselect and 0.9188 to 1.213 V after 200 us. It fell below 1 V after 118.9 us at fast, and stayed above 1 V for the whole 200 us at tt and slow. G stayed within 1.005 uV of CS, and a blocked 4 Vpp burst 200 us after the deselect lifted it at most 0.1502 V above CS. The review of the first cut found GB below 1 V within about 100 us on the schematic. On the extracted core GB decays more slowly, which leaves MN1 further on.
+The plot run benches/plots/hold_off.sp (extracted core, extracted bias) holds the switch off in dynamic mode at 70 C for 200 us. It was made 2026-12-24 17:21 UTC on commit 976f12e, whose tree had uncommitted changes. GB stood 1.033 to 1.34 V above CS 100 us after the deselect and 0.9188 to 1.213 V after 200 us. It fell below 1 V after 118.9 us at fast, and stayed above 1 V for the whole 200 us at tt and slow. G stayed within 1.005 uV of CS, and a blocked 4 Vpp burst 200 us after the deselect lifted it at most 0.1502 V above CS. The review of the first cut found GB below 1 V within about 100 us on the schematic. On the extracted core GB decays more slowly, which leaves MN1 further on.
 
 ![GB and G in dynamic off at 70 C](hold_off.png)
 
@@ -124,7 +124,7 @@ A switch held on in dynamic mode draws no hold current, so its gate droops. Refr
 
 ## Results
 
-The figures below come from `signoff run signoff/bhira_mux.toml` in `make test`, made 2026-12-23 00:45 UTC on commit 3aca602, whose tree was clean. All 31 inputs that its report.json records match that checkout. Its verdict was SIGNOFF OPEN.
+The figures below come from `signoff run signoff/bhira_mux.toml` in `make test`, made 2026-12-24 17:06 UTC on commit 976f12e, whose tree had uncommitted changes. All 31 inputs that its report.json records match that checkout. Its verdict was SIGNOFF OPEN.
 
 The source column names the netlist of each figure, as read from the netlists of its runs. In every bench that holds the core, the core is the Magic extraction of the drawn layout (capacitance only). The bias reference is extracted from its own drawn layout too. The kit's pin buffers stay schematics, which is why signoff reports these rows as met on the schematic. The typical column is the value at tt. The margin is the distance from the worst value to the limit, with its share of the limit. A stretch row gates nothing.
 
@@ -134,8 +134,8 @@ The source column names the netlist of each figure, as read from the netlists of
 | on-resistance, stretch (ohm) | at most 250 | 191.3 | 208.8 | fast | 41.21 ohm (16 %) | met, stretch | extracted core, extracted bias |
 | peak glitch at the element (mV) | at most 20 | 1.553 | 1.689 | fast | 18.31 mV (92 %) | met | extracted core, extracted bias |
 | peak glitch, stretch (mV) | at most 5 | 1.553 | 1.689 | fast | 3.311 mV (66 %) | met, stretch | extracted core, extracted bias |
-| peak glitch, 8 mismatch samples (mV) | at most 20 | 1.667 worst | 1.667 | tt sample 1 | 18.33 mV (92 %) | met | extracted core, extracted bias |
-| peak glitch at the element over a select history (mV) | at most 20 | 8.43 | 11.9 | fast | 8.104 mV (41 %) | met | extracted core, extracted bias |
+| peak glitch, 8 mismatch samples (mV) | at most 20 | 1.607 worst | 1.607 | tt sample 4 | 18.39 mV (92 %) | met | extracted core, extracted bias |
+| peak glitch at the element over a select history (mV) | at most 20 | 8.5 | 11.8 | fast | 8.199 mV (41 %) | met | extracted core, extracted bias |
 | element drift from the bus over 20 ms of off (mV) | at most 20 | 0.9124 | 1.054 | slow | 18.95 mV (95 %) | met | extracted core, extracted bias |
 | reselect glitch after 20 ms of off (mV) | at most 20 | 1.415 | 1.595 | fast | 18.41 mV (92 %) | met | extracted core, extracted bias |
 | reselect glitch after 20 ms of off, tt at 70 C (mV) | at most 20 | 1.314 | 1.314 | tt temp=70 | 18.69 mV (93 %) | met | extracted core, extracted bias |
@@ -150,11 +150,11 @@ The source column names the netlist of each figure, as read from the netlists of
 | select edge to switch on (ns) | at most 200 | not run at tt | 143.6 | slow | 56.38 ns (28 %) | met | extracted core, extracted bias, co-simulated sequencer |
 | least delay from a burst to a deselect that leaves 1 mV (us) | at most 10 | 4.694 | 4.734 | slow | 5.266 us (53 %) | met | extracted core, extracted bias |
 | static VHV current (uA) | at most 20 | 5.673 | 5.673 | tt | 14.33 uA (72 %) | met | extracted core, extracted bias |
-| static VHV current, 8 mismatch samples (uA) | at most 20 | 5.849 worst | 5.849 | tt sample 1 | 14.15 uA (71 %) | met | extracted core, extracted bias |
+| static VHV current, 8 mismatch samples (uA) | at most 20 | 5.994 worst | 5.994 | tt sample 4 | 14.01 uA (70 %) | met | extracted core, extracted bias |
 | short scan errors | at most 0 | 0 | 0 | tt | 0 | met | extracted core, extracted bias, transistor-level sequencer |
 | long scan errors, 16 events | at most 0 | 0 | 0 | tt | 0 | met | extracted core, extracted bias, co-simulated sequencer |
-| bias settling after both supplies are up (us) | at most 20 | 0.08597 | 0.1225 | slow | 19.88 us (99 %) | met | extracted core, extracted bias, transistor-level sequencer |
-| gate-source voltage after power-up with the latch on (V) | at most 0.5 | 9.427e-06 | 1.469e-05 | fast | 0.5 V (100 %) | met | extracted core, extracted bias, transistor-level sequencer |
+| bias settling after both supplies are up (us) | at most 20 | 0.08599 | 0.1214 | slow | 19.88 us (99 %) | met | extracted core, extracted bias, transistor-level sequencer |
+| gate-source voltage after power-up with the latch on (V) | at most 0.5 | 9.402e-06 | 1.469e-05 | fast | 0.5 V (100 %) | met | extracted core, extracted bias, transistor-level sequencer |
 | on-resistance error of the model against the transistors (%) | at most 10 | 2.693 | 3.216 | fast | 6.784 % (68 %) | met | model |
 | on-resistance of the model, 0.5 to 4.5 V, both modes (ohm) | at most 400 | 188 | 206.8 | fast | 193.2 ohm (48 %) | met | model |
 | least off-isolation of the model, 1 to 10 MHz (dB) | at least 40 | 54.82 | 53.38 | fast | 13.38 dB (33 %) | met | model |
@@ -169,40 +169,40 @@ The source column names the netlist of each figure, as read from the netlists of
 
 ### Further characteristics
 
-The figures below are bound by no row. They are read from the run logs of the same `make test` runs as the rows above (bhira_mux and the drawn core), and from the hold_on plot runs of `make datasheet`, made 2026-12-23 00:46 UTC on commit 3aca602, whose tree had uncommitted changes. The hold runs select the switch in dynamic mode at 70 C and follow its gate for 2 ms. The BUS capacitance with the switch off is also the drawn core's own row core_bus_cap.
+The figures below are bound by no row. They are read from the run logs of the same `make test` runs as the rows above (bhira_mux and the drawn core), and from the hold_on plot runs of `make datasheet`, made 2026-12-24 17:21 UTC on commit 976f12e, whose tree had uncommitted changes. The hold runs select the switch in dynamic mode at 70 C and follow its gate for 2 ms. The BUS capacitance with the switch off is also the drawn core's own row core_bus_cap.
 
 | characteristic | typical | worst | where | source |
 |---|---|---|---|---|
-| capacitance at BUS, switch off, XDCR held (fF) | 80.25 | 90.75 | slow | core_cap runs of signoff/bhira_core.toml (extracted core, schematic bias) |
-| capacitance at XDCR, switch off, BUS held (fF) | 35.92 | 39.94 | slow | core_cap runs of signoff/bhira_core.toml (extracted core, schematic bias) |
+| capacitance at BUS, switch off, XDCR held (fF) | 80.26 | 90.76 | slow | core_cap runs of signoff/bhira_core.toml (extracted core, schematic bias) |
+| capacitance at XDCR, switch off, BUS held (fF) | 35.92 | 39.95 | slow | core_cap runs of signoff/bhira_core.toml (extracted core, schematic bias) |
 | capacitance at BUS and XDCR together, switch on (fF) | 745.7 | 812.9 | slow | core_cap runs of signoff/bhira_core.toml (extracted core, schematic bias) |
 | turn-off time, deselect edge to 10 % of the held gate-source voltage (ns) | slow only | 91.19 | slow | ton run of signoff/bhira_mux.toml (extracted core, extracted bias, co-simulated sequencer) |
 | charge through the element at a select edge, bus idle, largest edge (pC) | 0.02615 (turn-on, after burst) | 0.02747 (turn-on, after burst) | slow | glitch runs of signoff/bhira_mux.toml (extracted core, extracted bias) |
 | VDD current, static mode, switch off (uA) | 4.289 | tt only | tt | iq run of signoff/bhira_mux.toml (extracted core, extracted bias) |
 | VDD current, static mode, switch on (uA) | 4.289 | tt only | tt | iq run of signoff/bhira_mux.toml (extracted core, extracted bias) |
 | VDD current, static mode, larger of off and on (uA) | 4.289 | tt only | tt | iq run of signoff/bhira_mux.toml (extracted core, extracted bias) |
-| dynamic-mode gate droop after 500 us at 70 C (%) | 6.083 | 7.464 | fast | hold_on plot runs of benches/plots/bhira_mux_plots.toml (extracted core, extracted bias) |
+| dynamic-mode gate droop after 500 us at 70 C (%) | 6.083 | 7.465 | fast | hold_on plot runs of benches/plots/bhira_mux_plots.toml (extracted core, extracted bias) |
 | dynamic-mode gate droop after 1 ms at 70 C (%) | 10.7 | 13.55 | fast | hold_on plot runs of benches/plots/bhira_mux_plots.toml (extracted core, extracted bias) |
 | dynamic-mode gate droop after 2 ms at 70 C (%) | 19.73 | 25.4 | fast | hold_on plot runs of benches/plots/bhira_mux_plots.toml (extracted core, extracted bias) |
 | dynamic-mode hold at 70 C, to 10 % droop (us) | 924 | 707.3 | fast | hold_on plot runs of benches/plots/bhira_mux_plots.toml (extracted core, extracted bias) |
 
 ### Drawn core
 
-The drawn core is judged alone, with the bias schematic and kit-cell pin drivers around it, by `signoff run signoff/bhira_core.toml` in `make test`, made 2026-12-23 00:37 UTC on commit 3aca602, whose tree was clean. All 11 inputs that its report.json records match that checkout. Its verdict was SIGNOFF PASS.
+The drawn core is judged alone, with the bias schematic and kit-cell pin drivers around it, by `signoff run signoff/bhira_core.toml` in `make test`, made 2026-12-24 16:57 UTC on commit 976f12e, whose tree had uncommitted changes. All 11 inputs that its report.json records match that checkout. Its verdict was SIGNOFF PASS.
 
 | figure | limit | typical | worst | where | margin | status | source |
 |---|---|---|---|---|---|---|---|
 | on-resistance of the drawn core alone (ohm) | at most 400 | 188.4 | 204.3 | fast | 195.7 ohm (49 %) | met | extracted core, schematic bias |
-| capacitance at BUS of the off core (fF) | at most 625 | 80.25 | 90.75 | slow | 534.2 fF (85 %) | met | extracted core, schematic bias |
+| capacitance at BUS of the off core (fF) | at most 625 | 80.26 | 90.76 | slow | 534.2 fF (85 %) | met | extracted core, schematic bias |
 | DRC errors, bhira_core | none |  | no violation |  |  | met | drawn layout |
 | LVS against the schematic, bhira_core | match |  | 123 devices and 10 ports match |  |  | met | drawn layout |
-| area (um2) |  |  | 10418 |  |  |  | drawn layout |
+| area (um2) |  |  | 10426 |  |  |  | drawn layout |
 
 ![Drawn core](bhira_core.png)
 
 The picture is rendered by `make core-png` from build/layout/bhira_core.gds.
 
-The outline of bhira_core is 84.55 um wide and 123.2 um high, as drawn in build/layout/bhira_core.gds. Its ports are the labels below, read from that file by doc/core_pins.py (2026-12-23 00:46 UTC). Positions are in um from the lower left corner of the outline, and a label more than 5 um from every edge is marked inside.
+The outline of bhira_core is 84.55 um wide and 123.3 um high, as drawn in build/layout/bhira_core.gds. Its ports are the labels below, read from that file by doc/core_pins.py (2026-12-24 17:21 UTC). Positions are in um from the lower left corner of the outline, and a label more than 5 um from every edge is marked inside.
 
 | port | edge | x (um) | y (um) | layer |
 |---|---|---|---|---|
@@ -219,7 +219,7 @@ The outline of bhira_core is 84.55 um wide and 123.2 um high, as drawn in build/
 
 ### Drawn bias
 
-The drawn bias reference is judged alone, loaded by the leg gates of two cores, by `signoff run signoff/bhira_bias.toml` in `make test`, made 2026-12-23 00:37 UTC on commit 3aca602, whose tree was clean. All 4 inputs that its report.json records match that checkout. Its verdict was SIGNOFF PASS.
+The drawn bias reference is judged alone, loaded by the leg gates of two cores, by `signoff run signoff/bhira_bias.toml` in `make test`, made 2026-12-24 16:57 UTC on commit 976f12e, whose tree had uncommitted changes. All 4 inputs that its report.json records match that checkout. Its verdict was SIGNOFF PASS.
 
 | figure | limit | typical | worst | where | margin | status | source |
 |---|---|---|---|---|---|---|---|
@@ -228,7 +228,7 @@ The drawn bias reference is judged alone, loaded by the leg gates of two cores, 
 | LVS against the schematic, bhira_bias | match |  | 9 devices and 4 ports match |  |  | met | drawn layout |
 | area (um2) |  |  | 2152 |  |  |  | drawn layout |
 
-The outline of bhira_bias is 24.79 um wide and 86.83 um high, as drawn in build/layout/bhira_bias.gds. Its ports are the labels below, read from that file by doc/core_pins.py (2026-12-23 00:46 UTC). Positions are in um from the lower left corner of the outline, and a label more than 5 um from every edge is marked inside.
+The outline of bhira_bias is 24.79 um wide and 86.83 um high, as drawn in build/layout/bhira_bias.gds. Its ports are the labels below, read from that file by doc/core_pins.py (2026-12-24 17:21 UTC). Positions are in um from the lower left corner of the outline, and a label more than 5 um from every edge is marked inside.
 
 | port | edge | x (um) | y (um) | layer |
 |---|---|---|---|---|
@@ -243,19 +243,19 @@ The element voltage at the edges and the gate-source voltage during a burst are 
 
 ![On-resistance against bus level](ron_levels.png)
 
-On-resistance against the bus level in static mode (solid) and dynamic mode (dashed). Each mode is selected with the bus idle at 2.5 V, and the bus is then stepped from 0.5 to 4.5 V in 0.25 V steps of 4 us. The highest is 206.9 ohm at 4.5 V in dynamic mode at fast. Plot run benches/plots/ron_levels.sp (extracted core, extracted bias), made 2026-12-23 00:45 UTC on commit 3aca602, whose tree was clean.
+On-resistance against the bus level in static mode (solid) and dynamic mode (dashed). Each mode is selected with the bus idle at 2.5 V, and the bus is then stepped from 0.5 to 4.5 V in 0.25 V steps of 4 us. The highest is 206.9 ohm at 4.5 V in dynamic mode at fast. Plot run benches/plots/ron_levels.sp (extracted core, extracted bias), made 2026-12-24 17:20 UTC on commit 976f12e, whose tree had uncommitted changes.
 
 ![Element voltage at the select edges](edges.png)
 
-Element voltage at the four select edges with the bus idle, against its level 5 ns before the edge. The largest excursion is 1.689 mV (static turn-on, fast). Waveform of the glitch row's runs, benches/glitch.sp (extracted core, extracted bias), made 2026-12-23 00:39 UTC on commit 3aca602, whose tree was clean.
+Element voltage at the four select edges with the bus idle, against its level 5 ns before the edge. The largest excursion is 1.689 mV (static turn-on, fast). Waveform of the glitch row's runs, benches/glitch.sp (extracted core, extracted bias), made 2026-12-24 16:59 UTC on commit 976f12e, whose tree had uncommitted changes.
 
 ![Switch gate-source voltage during a burst](vgs_burst.png)
 
-Switch gate-source voltage while a 4 Vpp burst at 3.5 MHz passes, 200 ns after a static and a dynamic select. The peak is 3.219 V (static mode, fast), over both bursts of each mode in the row's run. Waveform of the vgs row's runs, benches/vgs.sp (extracted core, extracted bias), made 2026-12-23 00:39 UTC on commit 3aca602, whose tree was clean.
+Switch gate-source voltage while a 4 Vpp burst at 3.5 MHz passes, 200 ns after a static and a dynamic select. The peak is 3.219 V (static mode, fast), over both bursts of each mode in the row's run. Waveform of the vgs row's runs, benches/vgs.sp (extracted core, extracted bias), made 2026-12-24 17:00 UTC on commit 976f12e, whose tree had uncommitted changes.
 
 ![Off-isolation spectrum](isolation_spectrum.png)
 
-Off-isolation from the bus to the element over 0.5 to 20 MHz, from the model's long record (written 2026-12-23 00:45 UTC, build/datasheet/spectrum.dat). Each point is an 8-cycle 4 Vpp burst, judged by peak-to-peak as in the isolation row. At 3.5 MHz the model gives 61.67 to 64.67 dB over the corners, against 59.51 dB worst from the extracted core in the isolation row. The lowest point of the record is 46.57 dB at 0.5 MHz (fast).
+Off-isolation from the bus to the element over 0.5 to 20 MHz, from the model's long record (written 2026-12-24 17:19 UTC, build/datasheet/spectrum.dat). Each point is an 8-cycle 4 Vpp burst, judged by peak-to-peak as in the isolation row. At 3.5 MHz the model gives 61.67 to 64.67 dB over the corners, against 59.51 dB worst from the extracted core in the isolation row. The lowest point of the record is 46.57 dB at 0.5 MHz (fast).
 
 ## Mismatch and crossings
 
@@ -263,8 +263,8 @@ No record of `make mismatch` was present in build/mismatch when this datasheet w
 
 | figure | mean | sigma | worst | limit |
 |---|---|---|---|---|
-| peak glitch (mV) | 1.57 | 0.06 | 1.73 | 20 |
-| static VHV current (uA) | 5.70 | 0.22 | 6.02 | 20 |
+| peak glitch (mV) | 1.56 | 0.04 | 1.64 | 20 |
+| static VHV current (uA) | 5.68 | 0.21 | 6.13 | 20 |
 
 No record of `make crossings` was present in build/crossings when this datasheet was generated. The figures below are those that the design review records for it (section Crossings), on the extracted core.
 
@@ -274,10 +274,13 @@ No record of `make crossings` was present in build/crossings when this datasheet
 | glitch | 1.76 mV | ff, 70 C, low supplies |
 | isolation | 59.5 dB | ff, 70 C, low supplies |
 | vgs | 3.29 V | ss, 0 C, low resistors |
+| gate drive (vgs.drive_min_v), unmet | 2.82 V | ff, 70 C, high resistors |
 | island gates (vgs.island_v) | 4.60 V | ss, 0 C, low resistors |
-| droop (70 C) | 3.97 % | ff, high resistors |
-| startup | 0.30 us | ss, 70 C |
-| gate after power-up (startup.vgs_after_release_v) | 0.64 mV | ss, 0 C, low resistors |
+| island junction forward bias (vgs.junction_fwd_v) | 0.21 V | ss, 0 C, low resistors |
+| island n+ node below CS (vgs.below_cs_v) | 0.21 V | ss, 0 C, low resistors |
+| droop (70 C) | 3.97 % | ff, 70 C, high resistors |
+| startup | 0.30 us | ss, 0 C, low resistors |
+| gate after power-up (startup.vgs_after_release_v) | 0.017 mV | ss, 70 C |
 
 ## Porting
 
@@ -288,4 +291,4 @@ bhira-mux carries the second-generation switch of a tileable 1.75D array module 
 | voltage | +/-20 V supplies, 38 Vpp | VHV 9 to 10 V, 4 Vpp around 2.5 V, gate drive of 2.914 to 3.005 V at its least while a pulse passes (gate_drive row) | signal plus gate drive must stay under VHV with 5 V gates |
 | body isolation | high-voltage DMOS devices | nfet_g5v0d10v5 in an isolated p-well over deep n-well, body on CS | back-to-back bodies block either polarity |
 | resistor | high-resistance poly | res_high_po, and res_xhigh_po for the element keeper | the kit's high-value poly with corner and mismatch models |
-| pitch | 327 um x 382 um cell | drawn core of 10418 um2 (see Drawn core) | 10 V devices reach 182.7 to 208.8 ohm over the corners with 24 um per device (ron row) |
+| pitch | 327 um x 382 um cell | drawn core of 10426 um2 (see Drawn core) | 10 V devices reach 182.7 to 208.8 ohm over the corners with 24 um per device (ron row) |
