@@ -5,6 +5,8 @@
 # tests/hvi_rules.drc runs them on the drawn core, and a planted keeper placed too
 # close to the island's marker must be reported.
 
+source doc/datasheet.tcl
+
 set hvi_rules {hvdifftap.21 hvdifftap.22 hvdifftap.23}
 
 # Count the items of each rule in a KLayout report. A report that lacks a rule,
@@ -14,6 +16,7 @@ proc hvi_counts {text} {
     if {![regexp {<categories>(.*)</categories>} $text -> categories]} {
         error "no rule list in the report"
     }
+    set items ""
     if {![regexp {<items>(.*)</items>} $text -> items] && ![regexp {<items/>} $text]} {
         error "no item list in the report"
     }
@@ -24,18 +27,11 @@ proc hvi_counts {text} {
         }
         dict set counts $rule 0
     }
-    foreach {- rule} [regexp -all -inline {<category>'?([^<']+)'?</category>} [expr {[info exists items] ? $items : ""}]] {
+    foreach {- rule} [regexp -all -inline {<category>'?([^<']+)'?</category>} $items] {
         if {![dict exists $counts $rule]} { error "unknown rule $rule in the report" }
         dict incr counts $rule
     }
     return $counts
-}
-
-proc hvi_read {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # Run the rules on one GDS and return the counts
@@ -45,8 +41,7 @@ proc hvi_check {gds report_path} {
     lassign [run klayout -b -r tests/hvi_rules.drc -rd input=[file normalize $gds] \
         -rd report=[file normalize $report_path]] code output
     if {$code != 0} { error "klayout exit $code: [string range $output end-400 end]" }
-    if {![file exists $report_path]} { error "klayout wrote no report $report_path" }
-    return [hvi_counts [hvi_read $report_path]]
+    return [hvi_counts [datasheet::read_text $report_path "klayout wrote no report"]]
 }
 
 proc hvi_total {counts} {
@@ -56,14 +51,14 @@ proc hvi_total {counts} {
 }
 
 # Report reader cases
-set ok [expr {![catch {hvi_counts [hvi_read tests/cases/layout_rules/two_spacing.lyrdb]} counts]
+set ok [expr {![catch {hvi_counts [datasheet::read_text tests/cases/layout_rules/two_spacing.lyrdb]} counts]
     && [dict get $counts hvdifftap.23] == 2 && [hvi_total $counts] == 2}]
 report "layout rules two_spacing.lyrdb" $ok "got $counts"
-set ok [expr {![catch {hvi_counts [hvi_read tests/cases/layout_rules/clean.lyrdb]} counts]
+set ok [expr {![catch {hvi_counts [datasheet::read_text tests/cases/layout_rules/clean.lyrdb]} counts]
     && [hvi_total $counts] == 0}]
 report "layout rules clean.lyrdb" $ok "got $counts"
 foreach name {no_enclosure_rule.lyrdb cut.lyrdb} {
-    set ok [catch {hvi_counts [hvi_read tests/cases/layout_rules/$name]}]
+    set ok [catch {hvi_counts [datasheet::read_text tests/cases/layout_rules/$name]}]
     report "layout rules $name fails" $ok "no error raised"
 }
 
@@ -76,21 +71,15 @@ report "HVI rules on the drawn bhira_core" $ok "got $counts"
 
 # Planted fault: the keeper's guard ring 0.085 um from the island's marker
 proc hvi_planted {} {
-    global env
     set copy build/tests/layout_rules/keeper_on_hvi
     file delete -force $copy
     file mkdir $copy
     file copy layout $copy/layout
     lassign [run patch -p1 -d $copy -i [file normalize tests/faults/keeper_on_hvi.patch]] code output
     if {$code != 0} { error "the patch does not apply: $output" }
-    set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    set here [pwd]
-    cd $copy
-    set status [catch {exec magic -dnull -noconsole -rcfile $rc layout/bhira_core.tcl >& magic.log} message]
-    cd $here
-    if {$status != 0 || ![file exists $copy/build/layout/bhira_core.gds]} {
-        error "Magic did not draw the planted core: see $copy/magic.log"
-    }
+    # Draw it with the project's own rule for the core
+    lassign [run make --no-print-directory -C $copy -f [file normalize Makefile] build/layout/bhira_core.gds] code output
+    if {$code != 0} { error "make did not draw the planted core: $output" }
     return [hvi_check $copy/build/layout/bhira_core.gds $copy/bhira_core.lyrdb]
 }
 set ok [expr {![catch hvi_planted counts] && [dict get $counts hvdifftap.23] > 0}]
