@@ -109,7 +109,7 @@ test: all
 
 # Crossings of the specification's ranges, run by hand
 CROSSINGS := slow_hot,fast_cold_low,fast_hot_low,slow_cold_lowres,fast_hot_highres
-CROSS_BENCHES ?= ron glitch isolation vgs droop startup
+CROSS_BENCHES ?= ron glitch isolation vgs droop startup dynamic_off
 
 crossings: all
 	signoff sim benches/crossings/bhira_mux_crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings

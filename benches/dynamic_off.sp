@@ -97,11 +97,15 @@ let gate_early = 1e30
 let gb_early = 1e30
 let d_early = 1e30
 let gate_late = 1e30
+let gb_late = 1e30
+let d_late = 1e30
 meas tran gate_early find gcs at=6.04u
 meas tran gb_early find gbcs at=6.04u
 meas tran d_early find dcs at=6.04u
 meas tran gate_late find gcs at=2002.9u
-if gate_early > 1e29 | gb_early > 1e29 | d_early > 1e29 | gate_late > 1e29
+meas tran gb_late find gbcs at=2002.9u
+meas tran d_late find dcs at=2002.9u
+if gate_early > 1e29 | gb_early > 1e29 | d_early > 1e29 | gate_late > 1e29 | gb_late > 1e29 | d_late > 1e29
   echo "dynamic_off: a latch measure did not run"
   quit 1
 end
@@ -109,6 +113,8 @@ echo "gb_3us_v = $&gb_early"
 echo "d_3us_v = $&d_early"
 echo "gate_3us_v = $&gate_early"
 echo "gate_2ms_v = $&gate_late"
+echo "gb_2ms_v = $&gb_late"
+echo "d_2ms_v = $&d_late"
 
 * Isolation: the 3.5 MHz part of bus and element over cycles 2 to 8, and the peak-to-peak
 * ratio over the burst and 0.5 us after it, as the datasheet gives it.

@@ -70,6 +70,9 @@ XCSL2 CS VMID SLB VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=
 
 * reset push legs
 * every push has a pull of the same leg count, so the island ends each pulse with no net charge
+* Five unit copies, as for the set, bring G within 0.3 V of CS about 30 ns into the 40 ns pulse
+* at slow. The push then has the rest of the pulse to raise GB well over MN3's pull, and MN4
+* takes D to CS before MN3, on D, can empty GB, so a dynamic deselect stays latched off.
 XMRP1 RPA NBIAS RPR1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
 XRRP1 RPR1 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 XMRP2 RPA NBIAS RPR2 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
@@ -78,6 +81,8 @@ XMRP3 RPA NBIAS RPR3 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.
 XRRP3 RPR3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 XMRP4 RPA NBIAS RPR4 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
 XRRP4 RPR4 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
+XMRP5 RPA NBIAS RPR5 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+XRRP5 RPR5 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 
 * hold-off push leg
 * R_S is four narrow bars, eight times the unit's, for a fifth of the unit current. Whatever the
@@ -115,6 +120,8 @@ XMRL3 RLA NBIAS RLR3 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.
 XRRL3 RLR3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 XMRL4 RLA NBIAS RLR4 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
 XRRL4 RLR4 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
+XMRL5 RLA NBIAS RLR5 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+XRRL5 RLR5 VSS VSS sky130_fd_pr__res_high_po_0p69 l=60
 
 * hold-off pull leg
 * Three bars against the push's four, so the pull exceeds the push by about a third at every

@@ -10,7 +10,7 @@ namespace eval datasheet {
     # Rows in the order of the tables, with short names
     variable order {
         ron ron_stretch glitch glitch_stretch glitch_mismatch glitch_history off_drift off_reselect
-        off_reselect_hot isolation isolation_band vgs gate_drive island_gate junction_forward island_below_cs droop ton deselect_delay iq_static iq_mismatch
+        off_reselect_hot isolation isolation_band dynamic_off_isolation dynamic_off_mismatch vgs gate_drive island_gate junction_forward island_below_cs droop ton deselect_delay iq_static iq_mismatch
         scan scan_long startup powerup_off model_ron model_ron_max model_isolation model_scanline
         rtl_failures rtl_reset_unknowns flow_setup_slow flow_hold_slow flow_setup_fast flow_hold_fast
         flow_violations core_ron core_bus_cap bias_startup
@@ -27,6 +27,8 @@ namespace eval datasheet {
         off_reselect_hot "reselect glitch after 20 ms of off, tt at 70 C"
         isolation "off-isolation at 3.5 MHz"
         isolation_band "off-isolation over a band of burst frequencies"
+        dynamic_off_isolation "off-isolation at 3.5 MHz after 2 ms of dynamic off"
+        dynamic_off_mismatch "off-isolation after 2 ms of dynamic off, %d mismatch samples"
         vgs "gate-source voltage during a 4 Vpp pulse"
         gate_drive "least gate-source voltage, held and during a 4 Vpp pulse"
         island_gate "largest other island gate voltage during a 4 Vpp pulse"
@@ -1331,6 +1333,22 @@ proc datasheet::markdown {facts} {
     set figures [dict get $hold figures]
     set corners [dict keys $figures]
     set at_100 [lmap corner $corners {dict get $figures $corner gb_100us_v}]
+    # Latch after a dynamic deselect, from the runs of the dynamic_off rows
+    set off_spec [file join [dict get $facts run] bhira_mux spec]
+    set off_figures [run_figures $off_spec dynamic_off {tt slow fast} {gb_3us_v gb_2ms_v gate_2ms_v}]
+    set off_gb_3us [lmap corner {tt slow fast} {dict get $off_figures $corner gb_3us_v}]
+    set off_gb_2ms [lmap corner {tt slow fast} {dict get $off_figures $corner gb_2ms_v}]
+    set off_g_2ms [expr {1e3 * [tcl::mathfunc::max {*}[lmap corner {tt slow fast} {expr {abs([dict get $off_figures $corner gate_2ms_v])}}]]}]
+    set off_mismatch [result_of $results dynamic_off_mismatch]
+    if {![dict get $off_mismatch measured]} { error "the run has no value of row dynamic_off_mismatch" }
+    set off_count [llength [dict get $off_mismatch entries]]
+    set off_lost [llength [lsearch -all -inline -not [lmap entry [dict get $off_mismatch entries] {expr {[dict get $entry value] >= [dict get $off_mismatch limit]}}] 1]]
+    if {$off_lost} {
+        set off_words "A deselect at slow lost the off state in $off_lost of the $off_count mismatch samples (row dynamic_off_mismatch, [number [dict get $off_mismatch worst]] dB at worst)."
+    } else {
+        set off_words "A deselect latched off in each of the $off_count mismatch samples at slow (row dynamic_off_mismatch)."
+    }
+    set off_source [netlist_label [run_folder $off_spec dynamic_off tt]]
     set at_200 [lmap corner $corners {dict get $figures $corner gb_200us_v}]
     set crossed {}
     set stayed {}
@@ -1359,7 +1377,7 @@ proc datasheet::markdown {facts} {
         [list on "HON pushes about 1.9 uA into the drive node, which returns through the clamp and the on channel to the bus. G keeps the charge of the set pulse behind the peak-hold diode, and MN2 holds GB at CS." \
             "No current flows. G keeps its charge against leakage, and MN2 holds GB at CS. The gate droops at most [number [dict get $droop worst]] % over 200 us at 70 C (droop row below)."] \
         [list off "HOFF pushes about 0.43 uA into GB and pulls the same current from G, so MN1 holds G at CS." \
-            "No current flows. GB decays after the reset pulse and MN1 drifts towards its threshold, so the off state rests on G holding no charge."]]]
+            "No current flows. The reset pulse empties G early enough to charge GB [range_text $off_gb_3us V] above CS (3 us after the deselect, tt, slow and fast), so MN1 holds G at CS and MN4 holds D at CS, which keeps MN3 off. GB then decays slowly through the leakage of MN2 and MN3: it stood [range_text $off_gb_2ms V] above CS after 2 ms, with G within [number $off_g_2ms] mV of CS (dynamic_off runs of this make test, $off_source). $off_words"]]]
     lappend sections "In both modes the element keeper, nine res_xhigh_po bars of about 4 Mohm in all from BUS to XDCR, holds the off element at the bus level, so a select after any length of off finds the element at the bus (rows off_drift and off_reselect below)."
     lappend sections "The hold currents are those of the push and pull design bench at tt on the schematic driver (design review, section Design benches). HON and HOFF drop the cycle before an opposite pulse."
     lappend sections "The plot run benches/plots/hold_off.sp ([dict get $hold source]) holds the switch off in dynamic mode at 70 C for 200 us. It was [dict get $hold words]. GB stood [range_text $at_100 V] above CS 100 us after the deselect and [range_text $at_200 V] after 200 us. $crossing G stayed within [number $g_rest] uV of CS, and a blocked 4 Vpp burst 200 us after the deselect lifted it at most [number $g_burst] V above CS. $review"

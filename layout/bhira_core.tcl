@@ -33,7 +33,7 @@ proc draw_core {} {
     set mirrors_x 9.17
     set mirrors_y 98.2
     set core_top [expr {$mirrors_y + 16.335}]
-    set island_x 66.6
+    set island_x 70.8
 
     # Draw the blocks, the island first so that the tie can sit right under it
     draw_island
@@ -155,7 +155,7 @@ proc draw_core {} {
     set rt_bar [expr {$tie_x - 7.11}]
     set bus_bar [expr {$tie_x - 7.11 + 0.83 * 17}]
     set head [expr {$tie_y + 31.0}]
-    set rt_x 66.0
+    set rt_x 70.2
     um_via1 $drain $limiter_y
     um_wire m2 0.3 $drain $limiter_y $rt_x $limiter_y
     um_wire m2 0.3 $rt_x $limiter_y $rt_x $head
@@ -195,7 +195,7 @@ proc draw_core {} {
 
     # Tie the keeper's guard ring to the island's and the mirrors' substrate rings
     set ring [expr {$keeper_y - 4.06}]
-    um_rect li 79.0 [expr {$core_top - 0.2}] 79.4 $ring
+    um_rect li 83.2 [expr {$core_top - 0.2}] 83.6 $ring
     um_rect li 40.0 [expr {$mirrors_y + 15.9}] 40.4 $ring
 
     # Run VHV from the capacitors and the mirrors to the island's n-tap ring
@@ -221,10 +221,12 @@ proc draw_core {} {
     um_rect m1 0.1 [expr {$mirrors_y + 0.05}] [expr {$mirrors_x + 0.3}] [expr {$mirrors_y + 0.35}]
     um_via1 0.36 $xdcr_y
     um_via2 0.36 $xdcr_y
-    um_rect m1 64.6 39.8 68.0 40.2
-    um_via1 65.0 70.0
-    um_via2 65.0 70.0
-    um_rect li 79.0 [expr {$tie_y + 32.6}] 79.4 [expr {$island_y + 0.4}]
+    um_rect m1 68.8 39.8 72.2 40.2
+    um_via1 69.2 70.0
+    um_via2 69.2 70.0
+    # XCCS's bottom plate reaches the legs' east tap in met3
+    um_rect m3 64.8 69.8 69.4 70.2
+    um_rect li 83.2 [expr {$tie_y + 32.6}] 83.6 [expr {$island_y + 0.4}]
     um_via1 0.36 50.0
     um_via2 0.36 50.0
     um_pin VSS m3 0.6 50.0

@@ -53,7 +53,7 @@ proc draw_legs {} {
         DUMMY HPA
         SPA SLA SPA SLA SPA SLA SPA SLA SPA SLA
         HOLD FPA FLA HOLD
-        RLA RPA RLA RPA RLA RPA RLA RPA
+        RLA RPA RLA RPA RLA RPA RLA RPA RLA RPA
         MVA DUMMY
     }
     set names {
@@ -272,7 +272,7 @@ proc draw_legs {} {
         XCRP1 4 2   2 49.25 O RST  RPA RPB
         XCRP2 4 0.5 1 52.75 L VMID RPB RPC
         XCRP3 4 0.5 1 54.35 L VTOP RPC RPD
-        XCVM  1 0.5 1 61.4  R VDD  MVA VMID
+        XCVM  1 0.5 1 65.6  R VDD  MVA VMID
     }
     set outputs {SPD CS RPD G FPD}
     set tracks {VTOP VMID SET HON RST HOFF VDD}
