@@ -88,6 +88,17 @@ save v(XDCR) v(BUS) v(xcore.g) v(xcore.gb) v(xcore.d) v(xcore.cs)
 echo "dynamic_off: transient to 2006 us"
 tran 10n 2006u 0 2u
 rusage
+let offset_start = abs(v(XDCR) - v(BUS))
+
+* The element must start at the bus level. Gmin stepping can settle on a false operating
+* point with a keeper bar thousands of volts across, which leaves the element far off the bus
+* for the whole run; such a run stops here.
+let start_offset = 1e30
+meas tran start_offset find offset_start at=1.9u
+if start_offset > 0.1
+  echo "dynamic_off: the element starts $&start_offset V from the bus, a false operating point"
+  quit 1
+end
 
 * latch state 3 us after the deselect pulse and at the end of the off
 let gcs = v(xcore.g) - v(xcore.cs)

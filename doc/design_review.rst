@@ -158,6 +158,11 @@ The repaired core was reviewed on its extraction, with offs of 20 ms in both mod
      - wrong statements
      - Tables, plots and hand figures from the final CI run, mismatch and crossings from their runs on the landed circuit.
      - ``make datasheet``
+   * - R26
+     - After a dynamic deselect at slow, MN3 emptied GB in 8 of 16 mismatch samples; a burst 2 ms later passed at 16.6 dB.
+     - breaks isolation
+     - Five reset legs each way.
+     - Rows dynamic_off_isolation, dynamic_off_mismatch.
 
 Crossings
 ---------

@@ -252,6 +252,15 @@ Cause: the res_xhigh_po model computes its body resistance from the voltage acro
 
 Fix: both configurations that simulate the core pass ``noopiter`` to ngspice, so every operating point starts with gmin stepping. The nine glitch runs at tt then gave the same figures within 0.001 mV and no error.
 
+Gmin stepping settled on a false operating point
+------------------------------------------------
+
+One of 16 mismatch samples of the dynamic_off bench at ff, 70 C, high resistors, 1.98 V and 10.0 V started with the element at 111 V and returned there after the deselect, so the blocked burst read -2.1 dB (``signoff sim benches/crossings/bhira_mux_crossings.toml dynamic_off --samples 16``, sample 6, extracted core of commit 5c195f5). The latch itself held: G stayed within 0.1 mV of CS.
+
+Cause: gmin stepping found a point with one inner node of the keeper at -2584 V. Past about 580 V across a res_xhigh_po bar the voltage term of the kit's model makes the bar's resistance negative, so the keeper fed 1.28 mA up into the element, which M1 sank. The false point is stable in the transient too, because the keeper's inner nodes keep their charge while the switch is on. Plain Newton and source stepping both found the true point in that sample.
+
+Fix: none in the configurations. Source stepping (``noopiter gminsteps=0``) was tried for every run and left out: on the same circuit it raised the droop at ff, 70 C, high resistors from 3.93 to 6.24 %, with 60 pA into G instead of 32 pA, and with gmin lowered to 1e-15 the same run gave 2.51 %, so source stepping leaves a gmin-sized conductance in the transient that gmin stepping does not. Plain Newton is what voided a run before (Keeper model voided a mismatch run). The dynamic_off bench instead stops when the element starts more than 0.1 V from the bus, so a false point voids its run rather than giving a figure. The other benches that hold the keeper do not check for it.
+
 Model fit misread the drawn keeper
 ----------------------------------
 
@@ -285,3 +294,21 @@ Three changes were tried, and each was left out:
 3. Clamp devices at l = 1.35 um and a 2 x 2 um MIM capacitor from HON to the hold-on leg, which lifts that leg's node as HON rises and removes the static half of the kick, drawn with DRC and LVS clean (extracted core, on top of commit 3112169). The least drive rose to 3.08, 3.14 and 3.28 V, with D at most 4.57 V at the corners and 4.74 V at ss, 0 C and low resistance. The reselect glitch after 20 ms of static off at fast rose from 1.60 to 1.89 mV. The capacitor alone left it at 1.60 mV, and the longer clamp alone gave 1.88 mV.
 
 The first breaks a row, and the other two worsen the glitch after a long off or the off drift by more than a tenth, so the driver is unchanged. From the third change, the reselect glitch at fast grows by about 1.1 mV for each volt of drive, so a tenth of that glitch allows about 0.15 V more drive. Reaching 3.6 V at slow would also need D about 4.95 V over CS, and the lower resistors at ss and 0 C lift D another 0.15 to 0.2 V, past the island_gate row's 5.0 V. The gate_drive row stays listed in signoff/pending with its best figure.
+
+A dynamic deselect at slow lost the off state
+---------------------------------------------
+
+After a dynamic deselect at the slow corner the latch fell back in 8 of 16 mismatch samples and at the nominal point: 3 us after the reset pulse GB was back at CS while D stood 0.68 to 1.03 V over CS, G then floated up to 0.56 to 0.80 V over CS within 2 ms, and an 8-cycle 4 Vpp burst at 3.5 MHz reached the element at 16.6 to 32.8 dB against the specification's 40 dB (benches/dynamic_off.sp, ``signoff sim signoff/bhira_mux.toml dynamic_off --corner slow`` at commit 34a4b09, extracted core). Every earlier mismatch run was at tt, where the latch holds, and no bench looked at the island after a dynamic deselect.
+
+Cause: the four reset legs took the whole 40 ns pulse to pull G down at slow, and G was still 0.28 V over CS when it ended. GB can rise only once D, a threshold over G behind the peak-hold diode, has come down far enough to let go of MN3, so the pulse left GB 0.45 to 1.15 V and D 1.0 to 1.26 V over CS. MN3, on D, then raced MN4, on GB: where MN3 won it emptied GB, and MN1 and MN4 let go of G and D. In static mode the hold-off current keeps GB up, so only the dynamic mode failed.
+
+Four changes were tried on hand-edited copies of that extraction, each with the nominal point and 16 samples at slow over the first 20 us:
+
+1. MN3 at l = 2 um latched 14 of 17, and at l = 4 um it stalled the set.
+2. MN4 at l = 10 um latched 11 of 17.
+3. A peak-hold diode four times wider latched 8 of 17.
+4. A device from D to G with its gate on GB stopped the set, because it tied D to G while MN1 held G at CS.
+
+A three-cycle reset pulse latched all 17, but it changes the sequencer and the pulse of every bench.
+
+Fix: a fifth reset push leg and a fifth reset pull leg, as the set has, drawn at the end of the reset group of the leg array. The core grows 4.2 um in width, to 10,944 um2. G is within 0.3 V of CS about 30 ns into the pulse at slow, the push then lifts GB to 2.6 V or more over CS in every sample, and MN4 takes D to CS. In the same runs on the new extraction all 17 latched, and the burst after 2 ms of off reached the element at 69.7 to 70.4 dB (``signoff sim`` at commit 5c195f5). The rows dynamic_off_isolation, at every corner, and dynamic_off_mismatch, 16 samples at slow, hold it.
