@@ -81,22 +81,23 @@ XCORE XDCR BUS SET RST HON HOFF NBIAS VHV VDD 0 bhira_core
 
 .control
 set num_threads=1
-save v(XDCR) v(BUS) v(xcore.g) v(xcore.gb) v(xcore.d) v(xcore.cs)
+save v(XDCR) v(BUS) v(xcore.g) v(xcore.gb) v(xcore.d) v(xcore.cs) v(xcore.rk4)
 
 * The bus is idle through the off, so the step may grow to 2 us there. The burst's points
 * are breakpoints, a step under 9 ns.
 echo "dynamic_off: transient to 2006 us"
 tran 10n 2006u 0 2u
 rusage
-let offset_start = abs(v(XDCR) - v(BUS))
 
-* The element must start at the bus level. Gmin stepping can settle on a false operating
-* point with a keeper bar thousands of volts across, which leaves the element far off the bus
-* for the whole run; such a run stops here.
-let start_offset = 1e30
-meas tran start_offset find offset_start at=1.9u
-if start_offset > 0.1
-  echo "dynamic_off: the element starts $&start_offset V from the bus, a false operating point"
+* Gmin stepping can settle on a false operating point, and Newton can jump in the transient
+* onto a false branch, of the kit's res_xhigh_po model with a keeper bar thousands of volts
+* across. The keeper's middle node lies between BUS and XDCR, so above 11 V (VHV is at most
+* 10 V) it is on that branch, and the run stops.
+let keeper_node = abs(v(xcore.rk4))
+let keeper_max = 1e30
+meas tran keeper_max max keeper_node from=0 to=2006u
+if keeper_max > 11
+  echo "dynamic_off: the keeper's middle node reached $&keeper_max V, a false branch of the res_xhigh_po model"
   quit 1
 end
 

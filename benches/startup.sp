@@ -53,14 +53,24 @@ foreach ramp 1e-6 100e-6
     alterparam tr = $ramp
     alterparam vdd_first = $first
     reset
-    save v(xdut.xbias.rs) v(xdut.xcore.g) v(xdut.xcore.cs) v(xdut.rst)
+    save v(xdut.xbias.rs) v(xdut.xcore.g) v(xdut.xcore.cs) v(xdut.rst) v(xdut.xcore.rk4)
     let t_up = 2e-6 + 2 * $ramp
     let t_end = t_up + 19.5e-6
     let t_off = t_up + 21.5e-6
     let t_stop = t_up + 22e-6
-    * Long steps cover the ramps. The reset pulse after the release is checked below, because
-    * a miscount of the flip-flops would leave it out.
-    tran 500n $&t_stop uic
+    * Steps of up to 200 ns cover the ramps. At 500 ns Newton could jump the keeper onto a
+    * false branch of the kit's res_xhigh_po model, thousands of volts across a bar. The
+    * keeper's middle node lies between BUS and XDCR, so above 11 V (VHV is at most 10 V) it is
+    * on that branch, and the run stops. The reset pulse after the release is checked too,
+    * because a miscount of the flip-flops would leave it out.
+    tran 10n $&t_stop 0 200n uic
+    let keeper_node = abs(v(xdut.xcore.rk4))
+    let keeper_max = 1e30
+    meas tran keeper_max max keeper_node from=0 to=$&t_stop
+    if keeper_max > 11
+      echo "startup: the keeper's middle node reached $&keeper_max V, a false branch of the res_xhigh_po model"
+      quit 1
+    end
 
     * reset pulse after the release, behind the two-stage synchroniser
     let t_release = t_up + 20e-6

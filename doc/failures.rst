@@ -252,14 +252,14 @@ Cause: the res_xhigh_po model computes its body resistance from the voltage acro
 
 Fix: both configurations that simulate the core pass ``noopiter`` to ngspice, so every operating point starts with gmin stepping. The nine glitch runs at tt then gave the same figures within 0.001 mV and no error.
 
-Gmin stepping settled on a false operating point
-------------------------------------------------
+The keeper model took a false branch
+------------------------------------
 
-One of 16 mismatch samples of the dynamic_off bench at ff, 70 C, high resistors, 1.98 V and 10.0 V started with the element at 111 V and returned there after the deselect, so the blocked burst read -2.1 dB (``signoff sim benches/crossings/bhira_mux_crossings.toml dynamic_off --samples 16``, sample 6, extracted core of commit 5c195f5). The latch itself held: G stayed within 0.1 mV of CS.
+One of 16 mismatch samples of the dynamic_off bench at ff, 70 C, high resistors, 1.98 V and 10.0 V started with the element at 111 V and returned there after the deselect, so the blocked burst read -2.1 dB (``signoff sim benches/crossings/bhira_mux_crossings.toml dynamic_off --samples 16``, sample 6, extracted core of commit 5c195f5). The latch itself held: G stayed within 0.1 mV of CS. In the CI run of commit f167d3a the startup bench at fast, with VHV ramped first over 100 us, gave 0.2495 V of gate-source voltage after the release, against 15 to 17 uV in every other case: during the VDD ramp the element had fallen from the bus to 0 V within 0.2 us and the island to 0.79 V under VSS.
 
-Cause: gmin stepping found a point with one inner node of the keeper at -2584 V. Past about 580 V across a res_xhigh_po bar the voltage term of the kit's model makes the bar's resistance negative, so the keeper fed 1.28 mA up into the element, which M1 sank. The false point is stable in the transient too, because the keeper's inner nodes keep their charge while the switch is on. Plain Newton and source stepping both found the true point in that sample.
+Cause: in both runs the keeper's inner nodes stood at thousands of volts, -2584 V at the operating point of the first and up to 2615 V after a 500 ns step of the second. Past about 580 V across a res_xhigh_po bar the voltage term of the kit's model makes the bar's resistance negative, so a bar on that branch drives current up into the element. gmin stepping settled on that branch in the first run, and Newton jumped onto it within one long step in the second. The branch is stable, because the keeper's inner nodes keep their charge while the switch is on. Plain Newton and source stepping found the true operating point of the first run, and steps of at most 200 ns kept the second on the true branch.
 
-Fix: none in the configurations. Source stepping (``noopiter gminsteps=0``) was tried for every run and left out: on the same circuit it raised the droop at ff, 70 C, high resistors from 3.93 to 6.24 %, with 60 pA into G instead of 32 pA, and with gmin lowered to 1e-15 the same run gave 2.51 %, so source stepping leaves a gmin-sized conductance in the transient that gmin stepping does not. Plain Newton is what voided a run before (Keeper model voided a mismatch run). The dynamic_off bench instead stops when the element starts more than 0.1 V from the bus, so a false point voids its run rather than giving a figure. The other benches that hold the keeper do not check for it.
+Fix: the layout names the keeper's middle node RK4, as in the schematic, and the dynamic_off and startup benches stop when it passes 11 V, which a node between BUS and XDCR cannot reach with VHV at most 10 V, so a run on the false branch is void instead of giving a figure. Run on the second run's extraction with the 500 ns step, the startup bench stops there at 1313 V. The startup bench now takes steps of at most 200 ns over the ramps. Source stepping (``noopiter gminsteps=0``) was tried for every run and left out: on the same circuit it raised the droop at ff, 70 C, high resistors from 3.93 to 6.24 %, with 60 pA into G instead of 32 pA, and with gmin lowered to 1e-15 the same run gave 2.51 %, so source stepping leaves a gmin-sized conductance in the transient that gmin stepping does not. Plain Newton is what voided a run before (Keeper model voided a mismatch run). The other benches that hold the keeper do not watch RK4.
 
 Model fit misread the drawn keeper
 ----------------------------------

@@ -182,6 +182,13 @@ proc draw_core {} {
     um_via2 $bus_x $y
     um_wire m3 0.4 $bus_x $bus_y $bus_x $y
 
+    # Name the keeper's middle node RK4 as in the schematic, so that a bench can watch it for
+    # a false branch of the kit's res_xhigh_po model
+    lassign [keeper_head $keeper_x $keeper_y 3 east] x y
+    um_square m1 $x $y 0.3
+    um_box $x $y $x $y
+    label RK4 c m1
+
     # Drop the keeper's top bar onto the XDCR track
     # The drop runs west of the keeper, between the bias chain's first two pfets,
     # so XDCR passes over none of the bars.
