@@ -167,7 +167,7 @@ The repaired core was reviewed on its extraction, with offs of 20 ms in both mod
 Crossings
 ---------
 
-``make crossings`` runs the row benches outside CI on the extracted core and the extracted bias at five crossings of the specification's ranges: ss at 70 C, ff at 0 C and at 70 C with low supplies (1.62 V, 9.0 V), ss at 0 C with low resistors, and ff at 70 C with high resistors. Every row held but gate_drive, which is unmet at the corners as well (R23), so no crossing needed a row of its own. The figures are from the run at commit f88a236. The dynamic_off bench also ran 16 mismatch samples at each crossing (``signoff sim benches/crossings/bhira_mux_crossings.toml dynamic_off --samples 16``, same commit): every sample that ran latched off, with GB at least 1.84 V over CS 3 us after the deselect and at least 66.3 dB of isolation, and one sample at ff, 70 C, high resistors stopped on a false operating point of the keeper (Design failures, The keeper model took a false branch).
+``make crossings`` runs the row benches outside CI on the extracted core and the extracted bias at five crossings of the specification's ranges: ss at 70 C, ff at 0 C and at 70 C with low supplies (1.62 V, 9.0 V), ss at 0 C with low resistors, and ff at 70 C with high resistors. Every row held but gate_drive, which is unmet at the corners as well (R23), so no crossing needed a row of its own. The figures are from the run at commit f88a236, but for the startup bench, whose steps over the ramps were shortened after it and which was run again at commit aa7dae5. The landed core differs from that of f88a236 only by the label square on the keeper's middle node. The dynamic_off bench also ran 16 mismatch samples at each crossing (``signoff sim benches/crossings/bhira_mux_crossings.toml dynamic_off --samples 16``, same commit): every sample that ran latched off, with GB at least 1.84 V over CS 3 us after the deselect and at least 66.3 dB of isolation, and one sample at ff, 70 C, high resistors stopped on a false operating point of the keeper (Design failures, The keeper model took a false branch).
 
 .. list-table::
    :header-rows: 1
@@ -203,8 +203,8 @@ Crossings
      - 3.93 %
      - ff, 70 C, high resistors
    * - startup
-     - 0.31 us
-     - ss, 0 C, low resistors
+     - 0.26 us
+     - ss, 70 C
    * - gate after power-up (startup.vgs_after_release_v)
      - 0.019 mV
      - ss, 70 C
