@@ -114,14 +114,14 @@ Magic extracts no junction diode. The p-well to deep n-well junction is part of 
 
 ## Mismatch and crossings
 
-`make mismatch` runs 30 fixed seeds of the glitch and static-current benches at tt on the extracted core, outside CI (`signoff sim signoff/bhira_mux.toml glitch iq --corner tt --samples 30`). The mean and sigma below were computed from the 30 values of its spec/values.csv, in the run at commit f88a236, whose circuit is the landed one. The dynamic-off rows run their own 16 samples at slow in CI (dynamic_off_mismatch).
+`make mismatch` runs 30 fixed seeds of the glitch and static-current benches at tt on the extracted core, outside CI (`signoff sim signoff/bhira_mux.toml glitch iq --corner tt --samples 30`). The mean and sigma below were computed from the 30 values of its spec/values.csv, in the run at commit f88a236, whose circuit the landed core keeps; the landed layout adds only a label square on the keeper's middle node. The dynamic-off rows run their own 16 samples at slow in CI (dynamic_off_mismatch).
 
 | figure | mean | sigma | worst | limit |
 |---|---|---|---|---|
 | peak glitch (mV) | 1.65 | 0.06 | 1.74 | 20 |
 | static VHV current (uA) | 5.66 | 0.20 | 6.11 | 20 |
 
-`make crossings` runs the row benches outside CI at five crossings of the specification's ranges (ss at 70 C, ff at 0 C and at 70 C with low supplies, ss at 0 C with low resistors, ff at 70 C with high resistors). In the run at commit f88a236, on the landed circuit with the extracted core and the extracted bias, every row held but the least gate drive, which misses its 3.6 V at every crossing as it does at every corner (2.82 V worst, ff at 70 C with high resistors). The others reached: on-resistance 230.0 ohm worst (ss, 70 C), glitch 1.83 mV, isolation 59.5 dB, isolation after 2 ms of dynamic off 66.4 dB, gate-source voltage 3.29 V, island gates 4.60 V, droop 3.93 %, bias start-up 0.26 us (startup bench run again at commit aa7dae5, after its steps over the ramps were shortened). With 16 mismatch samples of the dynamic_off bench at each crossing, every sample that ran latched off (66.3 dB at least); one sample at ff, 70 C with high resistors stopped on a false operating point of the keeper, which the bench refuses (Design failures, The keeper model took a false branch). The design review lists where each worst case occurs.
+`make crossings` runs the row benches outside CI at five crossings of the specification's ranges (ss at 70 C, ff at 0 C and at 70 C with low supplies, ss at 0 C with low resistors, ff at 70 C with high resistors). In the run at commit f88a236, on the landed circuit with the extracted core and the extracted bias (its layout without the label square on the keeper's middle node), every row held but the least gate drive, which misses its 3.6 V at every crossing as it does at every corner (2.82 V worst, ff at 70 C with high resistors). The others reached: on-resistance 230.0 ohm worst (ss, 70 C), glitch 1.83 mV, isolation 59.5 dB, isolation after 2 ms of dynamic off 66.4 dB, gate-source voltage 3.29 V, island gates 4.60 V, droop 3.93 %, bias start-up 0.26 us (startup bench run again at commit aa7dae5, after its steps over the ramps were shortened). With 16 mismatch samples of the dynamic_off bench at each crossing, every sample that ran latched off (66.3 dB at least); one sample at ff, 70 C with high resistors stopped on a false operating point of the keeper, which the bench refuses (Design failures, The keeper model took a false branch). The design review lists where each worst case occurs.
 
 ## Getting started
 
