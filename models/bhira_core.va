@@ -8,24 +8,24 @@ module bhira_core(XDCR, BUS, SET, RST, HON, HOFF, NBIAS, VHV, VDD, VSS);
     electrical cs, g, keep;
 
     // channel of each half
-    parameter real beta = 0.007523 from (0:inf);
-    parameter real theta = 0.2349 from [0:inf);
+    parameter real beta = 0.007482 from (0:inf);
+    parameter real theta = 0.2312 from [0:inf);
     parameter real vt = 0.8;
     parameter real vsub = 0.05 from (0:inf);
 
     // held gate
-    parameter real c_gate = 202e-15 from (0:inf);
-    parameter real c_couple = 9.8e-15 from [0:inf);
+    parameter real c_gate = 205e-15 from (0:inf);
+    parameter real c_couple = 9.93e-15 from [0:inf);
     parameter real c_ov_xdcr = 11.8e-15 from [0:inf);
     parameter real c_ov_bus = 14.2e-15 from [0:inf);
-    parameter real vgs_clamp = 3.041;
+    parameter real vgs_clamp = 3.040;
     parameter real vgs_floor = 2.6;
     parameter real v_knee = 0.02 from (0:inf);
-    parameter real tau_droop = 12.6e-3 from (0:inf);
+    parameter real tau_droop = 12.7e-3 from (0:inf);
 
     // pulse, hold and latch currents
-    parameter real i_set = 17.3e-6 from [0:inf);
-    parameter real i_reset = 16.8e-6 from [0:inf);
+    parameter real i_set = 17.0e-6 from [0:inf);
+    parameter real i_reset = 23.3e-6 from [0:inf);
     parameter real i_hon = 1.6e-6 from [0:inf);
     parameter real i_hoff = 0.4e-6 from [0:inf);
     parameter real g_latch = 158e-6 from [0:inf);
@@ -34,11 +34,11 @@ module bhira_core(XDCR, BUS, SET, RST, HON, HOFF, NBIAS, VHV, VDD, VSS);
     parameter real v_logic = 0.05 from (0:inf);
 
     // off-state capacitances, the CS tie and the element keeper
-    parameter real c_xdcr = 7.21e-15 from [0:inf);
-    parameter real c_bus = 1.35e-15 from [0:inf);
-    parameter real c_cs = 254e-15 from [0:inf);
+    parameter real c_xdcr = 7.22e-15 from [0:inf);
+    parameter real c_bus = 1.36e-15 from [0:inf);
+    parameter real c_cs = 255e-15 from [0:inf);
     parameter real c_tie = 522e-15 from [0:inf);
-    parameter real c_xdcr_vss = 12.7e-15 from [0:inf);
+    parameter real c_xdcr_vss = 13.4e-15 from [0:inf);
     parameter real c_bus_vss = 22.4e-15 from [0:inf);
     parameter real r_tie = 1.09e6 from (0:inf);
     parameter real v_limit = 1.176 from [0:inf);

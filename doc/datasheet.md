@@ -30,14 +30,14 @@ MODE chooses how each state is held.
 
 | state | static mode (MODE = 1) | dynamic mode (MODE = 0) |
 |---|---|---|
-| on | HON pushes about 1.9 uA into the drive node, which returns through the clamp and the on channel to the bus. G keeps the charge of the set pulse behind the peak-hold diode, and MN2 holds GB at CS. | No current flows. G keeps its charge against leakage, and MN2 holds GB at CS. The gate droops at most 3.767 % over 200 us at 70 C (droop row below). |
-| off | HOFF pushes about 0.43 uA into GB and pulls the same current from G, so MN1 holds G at CS. | No current flows. GB decays after the reset pulse and MN1 drifts towards its threshold, so the off state rests on G holding no charge. |
+| on | HON pushes about 1.9 uA into the drive node, which returns through the clamp and the on channel to the bus. G keeps the charge of the set pulse behind the peak-hold diode, and MN2 holds GB at CS. | No current flows. G keeps its charge against leakage, and MN2 holds GB at CS. The gate droops at most 3.733 % over 200 us at 70 C (droop row below). |
+| off | HOFF pushes about 0.43 uA into GB and pulls the same current from G, so MN1 holds G at CS. | No current flows. The reset pulse empties G early enough to charge GB 1.864 to 2.66 V above CS (3 us after the deselect, tt, slow and fast), so MN1 holds G at CS and MN4 holds D at CS, which keeps MN3 off. GB then decays slowly through the leakage of MN2 and MN3: it stood 0.8438 to 1.868 V above CS after 2 ms, with G within 0.03092 mV of CS (dynamic_off runs of this make test, extracted core, extracted bias). A deselect latched off in each of the 16 mismatch samples at slow (row dynamic_off_mismatch). |
 
 In both modes the element keeper, nine res_xhigh_po bars of about 4 Mohm in all from BUS to XDCR, holds the off element at the bus level, so a select after any length of off finds the element at the bus (rows off_drift and off_reselect below).
 
 The hold currents are those of the push and pull design bench at tt on the schematic driver (design review, section Design benches). HON and HOFF drop the cycle before an opposite pulse.
 
-The plot run benches/plots/hold_off.sp (extracted core, extracted bias) holds the switch off in dynamic mode at 70 C for 200 us. It was made 2026-12-24 18:12 UTC on commit d53a27b, whose tree was clean. GB stood 1.033 to 1.34 V above CS 100 us after the deselect and 0.9188 to 1.213 V after 200 us. It fell below 1 V after 118.9 us at fast, and stayed above 1 V for the whole 200 us at tt and slow. G stayed within 1.005 uV of CS, and a blocked 4 Vpp burst 200 us after the deselect lifted it at most 0.1502 V above CS. The review of the first cut found GB below 1 V within about 100 us on the schematic. On the extracted core GB decays more slowly, which leaves MN1 further on.
+The plot run benches/plots/hold_off.sp (extracted core, extracted bias) holds the switch off in dynamic mode at 70 C for 200 us. It was made 2026-12-24 23:20 UTC on commit 807d2cc, whose tree had uncommitted changes. GB stood 1.035 to 1.343 V above CS 100 us after the deselect and 0.9206 to 1.215 V after 200 us. It fell below 1 V after 120.5 us at fast, and stayed above 1 V for the whole 200 us at tt and slow. G stayed within 1.028 uV of CS, and a blocked 4 Vpp burst 200 us after the deselect lifted it at most 0.1497 V above CS. The review of the first cut found GB below 1 V within about 100 us on the schematic. On the extracted core GB decays more slowly, which leaves MN1 further on.
 
 ![GB and G in dynamic off at 70 C](hold_off.png)
 
@@ -54,7 +54,7 @@ The sequencer samples SEL and MODE on each rising edge of CLK, so both must be s
 | RST | Asserted on the second rising edge after a falling SEL is sampled, for 2 cycles (40 ns). |
 | HON | Hold output. Asserted in static mode while the switch is on, from the end of SET. It drops on the edge after a falling SEL is sampled, one cycle before RST. |
 | HOFF | Hold output. Asserted in static mode while the switch is off, from the end of RST. It drops on the edge after a rising SEL is sampled, one cycle before SET. |
-| switch on | 143.6 ns from the SEL edge to 90 % of the held gate-source voltage at the slow corner (ton row below). |
+| switch on | 146.1 ns from the SEL edge to 90 % of the held gate-source voltage at the slow corner (ton row below). |
 
 HON and HOFF follow a change of MODE on the edge after it is sampled. If SEL returns during the idle cycle, the sequencer goes back to holding only when the last pulse ran its full length. A cut pulse is repeated in full.
 
@@ -118,45 +118,47 @@ Hold RST_N low until VDD and VHV have both been in range for at least 20 us. The
 
 Select and deselect the switch only while the bus is idle at 2.5 V. Every glitch and charge figure of this datasheet is taken with the bus idle.
 
-Wait at least 4.734 us from the end of a burst through the switch before you deselect it. This is the worst over the corners (at slow) of the deselect_delay row below, simulated with the extracted core, extracted bias. A shorter delay leaves the element's ringing on it as an offset of more than 1 mV, which the next select puts on the element.
+Wait at least 4.727 us from the end of a burst through the switch before you deselect it. This is the worst over the corners (at slow) of the deselect_delay row below, simulated with the extracted core, extracted bias. A shorter delay leaves the element's ringing on it as an offset of more than 1 mV, which the next select puts on the element.
 
-A switch held on in dynamic mode draws no hold current, so its gate droops. Refresh it within 707.3 us, the least time to a 10 % gate droop at 70 C over the corners (at fast). Static mode holds the gate with the bias current and needs no refresh.
+A switch held on in dynamic mode draws no hold current, so its gate droops. Refresh it within 713.7 us, the least time to a 10 % gate droop at 70 C over the corners (at fast). Static mode holds the gate with the bias current and needs no refresh.
 
 ## Results
 
-The figures below come from `signoff run signoff/bhira_mux.toml` in `make test`, made 2026-12-24 18:10 UTC on commit d53a27b, whose tree was clean. All 31 inputs that its report.json records match that checkout. Its verdict was SIGNOFF OPEN.
+The figures below come from `signoff run signoff/bhira_mux.toml` in `make test`, made 2026-12-24 23:19 UTC on commit 807d2cc, whose tree had uncommitted changes. All 32 inputs that its report.json records match that checkout. Its verdict was SIGNOFF OPEN.
 
 The source column names the netlist of each figure, as read from the netlists of its runs. In every bench that holds the core, the core is the Magic extraction of the drawn layout (capacitance only). The bias reference is extracted from its own drawn layout too. The kit's pin buffers stay schematics, which is why signoff reports these rows as met on the schematic. The typical column is the value at tt. The margin is the distance from the worst value to the limit, with its share of the limit. A stretch row gates nothing.
 
 | figure | limit | typical | worst | where | margin | status | source |
 |---|---|---|---|---|---|---|---|
-| on-resistance, 0.5 to 4.5 V, both modes (ohm) | at most 400 | 191.3 | 208.8 | fast | 191.2 ohm (48 %) | met | extracted core, extracted bias |
-| on-resistance, stretch (ohm) | at most 250 | 191.3 | 208.8 | fast | 41.21 ohm (16 %) | met, stretch | extracted core, extracted bias |
-| peak glitch at the element (mV) | at most 20 | 1.553 | 1.689 | fast | 18.31 mV (92 %) | met | extracted core, extracted bias |
-| peak glitch, stretch (mV) | at most 5 | 1.553 | 1.689 | fast | 3.311 mV (66 %) | met, stretch | extracted core, extracted bias |
-| peak glitch, 8 mismatch samples (mV) | at most 20 | 1.607 worst | 1.607 | tt sample 4 | 18.39 mV (92 %) | met | extracted core, extracted bias |
-| peak glitch at the element over a select history (mV) | at most 20 | 8.5 | 11.8 | fast | 8.199 mV (41 %) | met | extracted core, extracted bias |
-| element drift from the bus over 20 ms of off (mV) | at most 20 | 0.9124 | 1.054 | slow | 18.95 mV (95 %) | met | extracted core, extracted bias |
-| reselect glitch after 20 ms of off (mV) | at most 20 | 1.415 | 1.595 | fast | 18.41 mV (92 %) | met | extracted core, extracted bias |
-| reselect glitch after 20 ms of off, tt at 70 C (mV) | at most 20 | 1.314 | 1.314 | tt temp=70 | 18.69 mV (93 %) | met | extracted core, extracted bias |
+| on-resistance, 0.5 to 4.5 V, both modes (ohm) | at most 400 | 191.3 | 208.7 | fast | 191.3 ohm (48 %) | met | extracted core, extracted bias |
+| on-resistance, stretch (ohm) | at most 250 | 191.3 | 208.7 | fast | 41.27 ohm (17 %) | met, stretch | extracted core, extracted bias |
+| peak glitch at the element (mV) | at most 20 | 1.649 | 1.799 | fast | 18.2 mV (91 %) | met | extracted core, extracted bias |
+| peak glitch, stretch (mV) | at most 5 | 1.649 | 1.799 | fast | 3.201 mV (64 %) | met, stretch | extracted core, extracted bias |
+| peak glitch, 8 mismatch samples (mV) | at most 20 | 1.708 worst | 1.708 | tt sample 7 | 18.29 mV (91 %) | met | extracted core, extracted bias |
+| peak glitch at the element over a select history (mV) | at most 20 | 8.451 | 11.73 | fast | 8.269 mV (41 %) | met | extracted core, extracted bias |
+| element drift from the bus over 20 ms of off (mV) | at most 20 | 0.8961 | 1.003 | slow | 19 mV (95 %) | met | extracted core, extracted bias |
+| reselect glitch after 20 ms of off (mV) | at most 20 | 1.384 | 1.927 | fast | 18.07 mV (90 %) | met | extracted core, extracted bias |
+| reselect glitch after 20 ms of off, tt at 70 C (mV) | at most 20 | 1.32 | 1.32 | tt temp=70 | 18.68 mV (93 %) | met | extracted core, extracted bias |
 | off-isolation at 3.5 MHz (dB) | at least 40 | 60.81 | 59.51 | fast | 19.51 dB (49 %) | met | extracted core, extracted bias |
-| off-isolation over a band of burst frequencies (dB) | at least 40 | 48.01 | 46.46 | fast | 6.457 dB (16 %) | met | extracted core, extracted bias |
-| gate-source voltage during a 4 Vpp pulse (V) | at most 5 | 3.149 | 3.219 | fast | 1.781 V (36 %) | met | extracted core, extracted bias |
-| least gate-source voltage, held and during a 4 Vpp pulse (V) | at least 3.6 | 2.934 | 2.914 | slow | -0.6856 V (-19 %) | missed on the schematic | extracted core, extracted bias |
-| largest other island gate voltage during a 4 Vpp pulse (V) | at most 5 | 4.397 | 4.465 | slow | 0.5351 V (11 %) | met | extracted core, extracted bias |
-| largest forward bias of an island junction at an edge (V) | at most 0.5 | 0.2027 | 0.2327 | fast | 0.2673 V (53 %) | met | extracted core, extracted bias |
-| deepest island n+ node below CS at an edge (V) | at most 0.3 | 0.2027 | 0.2327 | fast | 0.06726 V (22 %) | met | extracted core, extracted bias |
-| dynamic gate droop over 200 us at 70 C (%) | at most 10 | 3.279 | 3.767 | fast temp=70 | 6.233 % (62 %) | met | extracted core, extracted bias |
-| select edge to switch on (ns) | at most 200 | not run at tt | 143.6 | slow | 56.38 ns (28 %) | met | extracted core, extracted bias, co-simulated sequencer |
-| least delay from a burst to a deselect that leaves 1 mV (us) | at most 10 | 4.694 | 4.734 | slow | 5.266 us (53 %) | met | extracted core, extracted bias |
+| off-isolation over a band of burst frequencies (dB) | at least 40 | 48.02 | 46.46 | fast | 6.46 dB (16 %) | met | extracted core, extracted bias |
+| off-isolation at 3.5 MHz after 2 ms of dynamic off (dB) | at least 40 | 68.41 | 66.41 | fast | 26.41 dB (66 %) | met | extracted core, extracted bias |
+| off-isolation after 2 ms of dynamic off, 16 mismatch samples (dB) | at least 40 | not run at tt | 69.73 | slow sample 11 | 29.73 dB (74 %) | met | extracted core, extracted bias |
+| gate-source voltage during a 4 Vpp pulse (V) | at most 5 | 3.15 | 3.22 | fast | 1.78 V (36 %) | met | extracted core, extracted bias |
+| least gate-source voltage, held and during a 4 Vpp pulse (V) | at least 3.6 | 2.934 | 2.914 | slow | -0.686 V (-19 %) | missed on the schematic | extracted core, extracted bias |
+| largest other island gate voltage during a 4 Vpp pulse (V) | at most 5 | 4.396 | 4.464 | slow | 0.536 V (11 %) | met | extracted core, extracted bias |
+| largest forward bias of an island junction at an edge (V) | at most 0.5 | 0.1748 | 0.2193 | fast | 0.2807 V (56 %) | met | extracted core, extracted bias |
+| deepest island n+ node below CS at an edge (V) | at most 0.3 | 0.1748 | 0.2193 | fast | 0.08069 V (27 %) | met | extracted core, extracted bias |
+| dynamic gate droop over 200 us at 70 C (%) | at most 10 | 3.248 | 3.733 | fast temp=70 | 6.267 % (63 %) | met | extracted core, extracted bias |
+| select edge to switch on (ns) | at most 200 | not run at tt | 146.1 | slow | 53.89 ns (27 %) | met | extracted core, extracted bias, co-simulated sequencer |
+| least delay from a burst to a deselect that leaves 1 mV (us) | at most 10 | 4.697 | 4.727 | slow | 5.273 us (53 %) | met | extracted core, extracted bias |
 | static VHV current (uA) | at most 20 | 5.673 | 5.673 | tt | 14.33 uA (72 %) | met | extracted core, extracted bias |
-| static VHV current, 8 mismatch samples (uA) | at most 20 | 5.994 worst | 5.994 | tt sample 4 | 14.01 uA (70 %) | met | extracted core, extracted bias |
+| static VHV current, 8 mismatch samples (uA) | at most 20 | 5.884 worst | 5.884 | tt sample 4 | 14.12 uA (71 %) | met | extracted core, extracted bias |
 | short scan errors | at most 0 | 0 | 0 | tt | 0 | met | extracted core, extracted bias, transistor-level sequencer |
 | long scan errors, 16 events | at most 0 | 0 | 0 | tt | 0 | met | extracted core, extracted bias, co-simulated sequencer |
-| bias settling after both supplies are up (us) | at most 20 | 0.08599 | 0.1214 | slow | 19.88 us (99 %) | met | extracted core, extracted bias, transistor-level sequencer |
-| gate-source voltage after power-up with the latch on (V) | at most 0.5 | 9.402e-06 | 1.469e-05 | fast | 0.5 V (100 %) | met | extracted core, extracted bias, transistor-level sequencer |
-| on-resistance error of the model against the transistors (%) | at most 10 | 2.693 | 3.216 | fast | 6.784 % (68 %) | met | model |
-| on-resistance of the model, 0.5 to 4.5 V, both modes (ohm) | at most 400 | 188 | 206.8 | fast | 193.2 ohm (48 %) | met | model |
+| bias settling after both supplies are up (us) | at most 20 | 0.03241 | 0.1346 | slow | 19.87 us (99 %) | met | extracted core, extracted bias, transistor-level sequencer |
+| gate-source voltage after power-up with the latch on (V) | at most 0.5 | 1.056e-05 | 1.693e-05 | fast | 0.5 V (100 %) | met | extracted core, extracted bias, transistor-level sequencer |
+| on-resistance error of the model against the transistors (%) | at most 10 | 2.716 | 3.205 | fast | 6.795 % (68 %) | met | model |
+| on-resistance of the model, 0.5 to 4.5 V, both modes (ohm) | at most 400 | 188 | 206.7 | fast | 193.3 ohm (48 %) | met | model |
 | least off-isolation of the model, 1 to 10 MHz (dB) | at least 40 | 54.82 | 53.38 | fast | 13.38 dB (33 %) | met | model |
 | scan line errors of the model, 128 events | at most 0 | 0 | 0 | tt | 0 | met | model |
 | sequencer testbench failures, Icarus and Verilator | at most 0 | no corner | 0 | no corner | 0 | met | sequencer RTL and gate netlist |
@@ -169,40 +171,40 @@ The source column names the netlist of each figure, as read from the netlists of
 
 ### Further characteristics
 
-The figures below are bound by no row. They are read from the run logs of the same `make test` runs as the rows above (bhira_mux and the drawn core), and from the hold_on plot runs of `make datasheet`, made 2026-12-24 18:12 UTC on commit d53a27b, whose tree had uncommitted changes. The hold runs select the switch in dynamic mode at 70 C and follow its gate for 2 ms. The BUS capacitance with the switch off is also the drawn core's own row core_bus_cap.
+The figures below are bound by no row. They are read from the run logs of the same `make test` runs as the rows above (bhira_mux and the drawn core), and from the hold_on plot runs of `make datasheet`, made 2026-12-24 23:20 UTC on commit 807d2cc, whose tree had uncommitted changes. The hold runs select the switch in dynamic mode at 70 C and follow its gate for 2 ms. The BUS capacitance with the switch off is also the drawn core's own row core_bus_cap.
 
 | characteristic | typical | worst | where | source |
 |---|---|---|---|---|
-| capacitance at BUS, switch off, XDCR held (fF) | 80.26 | 90.76 | slow | core_cap runs of signoff/bhira_core.toml (extracted core, schematic bias) |
-| capacitance at XDCR, switch off, BUS held (fF) | 35.92 | 39.95 | slow | core_cap runs of signoff/bhira_core.toml (extracted core, schematic bias) |
-| capacitance at BUS and XDCR together, switch on (fF) | 745.7 | 812.9 | slow | core_cap runs of signoff/bhira_core.toml (extracted core, schematic bias) |
-| turn-off time, deselect edge to 10 % of the held gate-source voltage (ns) | slow only | 91.19 | slow | ton run of signoff/bhira_mux.toml (extracted core, extracted bias, co-simulated sequencer) |
-| charge through the element at a select edge, bus idle, largest edge (pC) | 0.02615 (turn-on, after burst) | 0.02747 (turn-on, after burst) | slow | glitch runs of signoff/bhira_mux.toml (extracted core, extracted bias) |
+| capacitance at BUS, switch off, XDCR held (fF) | 80.28 | 90.8 | slow | core_cap runs of signoff/bhira_core.toml (extracted core, schematic bias) |
+| capacitance at XDCR, switch off, BUS held (fF) | 36.65 | 40.68 | slow | core_cap runs of signoff/bhira_core.toml (extracted core, schematic bias) |
+| capacitance at BUS and XDCR together, switch on (fF) | 747.3 | 814.4 | slow | core_cap runs of signoff/bhira_core.toml (extracted core, schematic bias) |
+| turn-off time, deselect edge to 10 % of the held gate-source voltage (ns) | slow only | 81.58 | slow | ton run of signoff/bhira_mux.toml (extracted core, extracted bias, co-simulated sequencer) |
+| charge through the element at a select edge, bus idle, largest edge (pC) | 0.02777 (turn-on, after burst) | 0.03009 (turn-on, after burst) | fast | glitch runs of signoff/bhira_mux.toml (extracted core, extracted bias) |
 | VDD current, static mode, switch off (uA) | 4.289 | tt only | tt | iq run of signoff/bhira_mux.toml (extracted core, extracted bias) |
 | VDD current, static mode, switch on (uA) | 4.289 | tt only | tt | iq run of signoff/bhira_mux.toml (extracted core, extracted bias) |
 | VDD current, static mode, larger of off and on (uA) | 4.289 | tt only | tt | iq run of signoff/bhira_mux.toml (extracted core, extracted bias) |
-| dynamic-mode gate droop after 500 us at 70 C (%) | 6.083 | 7.465 | fast | hold_on plot runs of benches/plots/bhira_mux_plots.toml (extracted core, extracted bias) |
-| dynamic-mode gate droop after 1 ms at 70 C (%) | 10.7 | 13.55 | fast | hold_on plot runs of benches/plots/bhira_mux_plots.toml (extracted core, extracted bias) |
-| dynamic-mode gate droop after 2 ms at 70 C (%) | 19.73 | 25.4 | fast | hold_on plot runs of benches/plots/bhira_mux_plots.toml (extracted core, extracted bias) |
-| dynamic-mode hold at 70 C, to 10 % droop (us) | 924 | 707.3 | fast | hold_on plot runs of benches/plots/bhira_mux_plots.toml (extracted core, extracted bias) |
+| dynamic-mode gate droop after 500 us at 70 C (%) | 6.033 | 7.405 | fast | hold_on plot runs of benches/plots/bhira_mux_plots.toml (extracted core, extracted bias) |
+| dynamic-mode gate droop after 1 ms at 70 C (%) | 10.61 | 13.45 | fast | hold_on plot runs of benches/plots/bhira_mux_plots.toml (extracted core, extracted bias) |
+| dynamic-mode gate droop after 2 ms at 70 C (%) | 19.58 | 25.22 | fast | hold_on plot runs of benches/plots/bhira_mux_plots.toml (extracted core, extracted bias) |
+| dynamic-mode hold at 70 C, to 10 % droop (us) | 932.5 | 713.7 | fast | hold_on plot runs of benches/plots/bhira_mux_plots.toml (extracted core, extracted bias) |
 
 ### Drawn core
 
-The drawn core is judged alone, with the bias schematic and kit-cell pin drivers around it, by `signoff run signoff/bhira_core.toml` in `make test`, made 2026-12-24 18:00 UTC on commit d53a27b, whose tree was clean. All 11 inputs that its report.json records match that checkout. Its verdict was SIGNOFF PASS.
+The drawn core is judged alone, with the bias schematic and kit-cell pin drivers around it, by `signoff run signoff/bhira_core.toml` in `make test`, made 2026-12-24 23:09 UTC on commit 807d2cc, whose tree had uncommitted changes. All 11 inputs that its report.json records match that checkout. Its verdict was SIGNOFF PASS.
 
 | figure | limit | typical | worst | where | margin | status | source |
 |---|---|---|---|---|---|---|---|
 | on-resistance of the drawn core alone (ohm) | at most 400 | 188.4 | 204.3 | fast | 195.7 ohm (49 %) | met | extracted core, schematic bias |
-| capacitance at BUS of the off core (fF) | at most 625 | 80.26 | 90.76 | slow | 534.2 fF (85 %) | met | extracted core, schematic bias |
+| capacitance at BUS of the off core (fF) | at most 625 | 80.28 | 90.8 | slow | 534.2 fF (85 %) | met | extracted core, schematic bias |
 | DRC errors, bhira_core | none |  | no violation |  |  | met | drawn layout |
-| LVS against the schematic, bhira_core | match |  | 123 devices and 10 ports match |  |  | met | drawn layout |
-| area (um2) |  |  | 10426 |  |  |  | drawn layout |
+| LVS against the schematic, bhira_core | match |  | 127 devices and 10 ports match |  |  | met | drawn layout |
+| area (um2) |  |  | 10944 |  |  |  | drawn layout |
 
 ![Drawn core](bhira_core.png)
 
 The picture is rendered by `make core-png` from build/layout/bhira_core.gds.
 
-The outline of bhira_core is 84.55 um wide and 123.3 um high, as drawn in build/layout/bhira_core.gds. Its ports are the labels below, read from that file by doc/core_pins.py (2026-12-24 18:12 UTC). Positions are in um from the lower left corner of the outline, and a label more than 5 um from every edge is marked inside.
+The outline of bhira_core is 88.75 um wide and 123.3 um high, as drawn in build/layout/bhira_core.gds. Its ports are the labels below, read from that file by doc/core_pins.py (2026-12-24 23:20 UTC). Positions are in um from the lower left corner of the outline, and a label more than 5 um from every edge is marked inside.
 
 | port | edge | x (um) | y (um) | layer |
 |---|---|---|---|---|
@@ -214,12 +216,13 @@ The outline of bhira_core is 84.55 um wide and 123.3 um high, as drawn in build/
 | HON | west | 2.52 | 88.51 | met3 |
 | SET | west | 0.93 | 89.11 | met3 |
 | XDCR | west | 0.62 | 107.18 | met4 |
-| BUS | east | 83.57 | 100.00 | met3 |
+| BUS | east | 87.77 | 100.00 | met3 |
+| RK4 | east | 86.90 | 118.22 | met1 |
 | VHV | inside | 40.02 | 97.70 | met4 |
 
 ### Drawn bias
 
-The drawn bias reference is judged alone, loaded by the leg gates of two cores, by `signoff run signoff/bhira_bias.toml` in `make test`, made 2026-12-24 18:00 UTC on commit d53a27b, whose tree was clean. All 4 inputs that its report.json records match that checkout. Its verdict was SIGNOFF PASS.
+The drawn bias reference is judged alone, loaded by the leg gates of two cores, by `signoff run signoff/bhira_bias.toml` in `make test`, made 2026-12-24 23:09 UTC on commit 807d2cc, whose tree had uncommitted changes. All 4 inputs that its report.json records match that checkout. Its verdict was SIGNOFF PASS.
 
 | figure | limit | typical | worst | where | margin | status | source |
 |---|---|---|---|---|---|---|---|
@@ -228,7 +231,7 @@ The drawn bias reference is judged alone, loaded by the leg gates of two cores, 
 | LVS against the schematic, bhira_bias | match |  | 9 devices and 4 ports match |  |  | met | drawn layout |
 | area (um2) |  |  | 2152 |  |  |  | drawn layout |
 
-The outline of bhira_bias is 24.79 um wide and 86.83 um high, as drawn in build/layout/bhira_bias.gds. Its ports are the labels below, read from that file by doc/core_pins.py (2026-12-24 18:12 UTC). Positions are in um from the lower left corner of the outline, and a label more than 5 um from every edge is marked inside.
+The outline of bhira_bias is 24.79 um wide and 86.83 um high, as drawn in build/layout/bhira_bias.gds. Its ports are the labels below, read from that file by doc/core_pins.py (2026-12-24 23:20 UTC). Positions are in um from the lower left corner of the outline, and a label more than 5 um from every edge is marked inside.
 
 | port | edge | x (um) | y (um) | layer |
 |---|---|---|---|---|
@@ -243,19 +246,19 @@ The element voltage at the edges and the gate-source voltage during a burst are 
 
 ![On-resistance against bus level](ron_levels.png)
 
-On-resistance against the bus level in static mode (solid) and dynamic mode (dashed). Each mode is selected with the bus idle at 2.5 V, and the bus is then stepped from 0.5 to 4.5 V in 0.25 V steps of 4 us. The highest is 206.9 ohm at 4.5 V in dynamic mode at fast. Plot run benches/plots/ron_levels.sp (extracted core, extracted bias), made 2026-12-24 18:11 UTC on commit d53a27b, whose tree was clean.
+On-resistance against the bus level in static mode (solid) and dynamic mode (dashed). Each mode is selected with the bus idle at 2.5 V, and the bus is then stepped from 0.5 to 4.5 V in 0.25 V steps of 4 us. The highest is 206.9 ohm at 4.5 V in dynamic mode at fast. Plot run benches/plots/ron_levels.sp (extracted core, extracted bias), made 2026-12-24 23:19 UTC on commit 807d2cc, whose tree had uncommitted changes.
 
 ![Element voltage at the select edges](edges.png)
 
-Element voltage at the four select edges with the bus idle, against its level 5 ns before the edge. The largest excursion is 1.689 mV (static turn-on, fast). Waveform of the glitch row's runs, benches/glitch.sp (extracted core, extracted bias), made 2026-12-24 18:02 UTC on commit d53a27b, whose tree was clean.
+Element voltage at the four select edges with the bus idle, against its level 5 ns before the edge. The largest excursion is 1.782 mV (static turn-on, fast). Waveform of the glitch row's runs, benches/glitch.sp (extracted core, extracted bias), made 2026-12-24 23:11 UTC on commit 807d2cc, whose tree had uncommitted changes.
 
 ![Switch gate-source voltage during a burst](vgs_burst.png)
 
-Switch gate-source voltage while a 4 Vpp burst at 3.5 MHz passes, 200 ns after a static and a dynamic select. The peak is 3.219 V (static mode, fast), over both bursts of each mode in the row's run. Waveform of the vgs row's runs, benches/vgs.sp (extracted core, extracted bias), made 2026-12-24 18:03 UTC on commit d53a27b, whose tree was clean.
+Switch gate-source voltage while a 4 Vpp burst at 3.5 MHz passes, 200 ns after a static and a dynamic select. The peak is 3.22 V (static mode, fast), over both bursts of each mode in the row's run. Waveform of the vgs row's runs, benches/vgs.sp (extracted core, extracted bias), made 2026-12-24 23:12 UTC on commit 807d2cc, whose tree had uncommitted changes.
 
 ![Off-isolation spectrum](isolation_spectrum.png)
 
-Off-isolation from the bus to the element over 0.5 to 20 MHz, from the model's long record (written 2026-12-24 18:10 UTC, build/datasheet/spectrum.dat). Each point is an 8-cycle 4 Vpp burst, judged by peak-to-peak as in the isolation row. At 3.5 MHz the model gives 61.67 to 64.67 dB over the corners, against 59.51 dB worst from the extracted core in the isolation row. The lowest point of the record is 46.57 dB at 0.5 MHz (fast).
+Off-isolation from the bus to the element over 0.5 to 20 MHz, from the model's long record (written 2026-12-24 23:19 UTC, build/datasheet/spectrum.dat). Each point is an 8-cycle 4 Vpp burst, judged by peak-to-peak as in the isolation row. At 3.5 MHz the model gives 61.67 to 64.61 dB over the corners, against 59.51 dB worst from the extracted core in the isolation row. The lowest point of the record is 46.57 dB at 0.5 MHz (fast).
 
 ## Mismatch and crossings
 
@@ -263,24 +266,26 @@ No record of `make mismatch` was present in build/mismatch when this datasheet w
 
 | figure | mean | sigma | worst | limit |
 |---|---|---|---|---|
-| peak glitch (mV) | 1.56 | 0.04 | 1.64 | 20 |
-| static VHV current (uA) | 5.68 | 0.21 | 6.13 | 20 |
+| peak glitch (mV) | 1.65 | 0.06 | 1.74 | 20 |
+| static VHV current (uA) | 5.66 | 0.20 | 6.11 | 20 |
 
 No record of `make crossings` was present in build/crossings when this datasheet was generated. The figures below are those that the design review records for it (section Crossings), on the extracted core.
 
 | bench | worst at the crossings | where |
 |---|---|---|
 | ron | 230.0 ohm | ss, 70 C |
-| glitch | 1.76 mV | ff, 70 C, low supplies |
+| glitch | 1.83 mV | ff, 70 C, low supplies |
 | isolation | 59.5 dB | ff, 70 C, low supplies |
 | vgs | 3.29 V | ss, 0 C, low resistors |
 | gate drive (vgs.drive_min_v), unmet | 2.82 V | ff, 70 C, high resistors |
 | island gates (vgs.island_v) | 4.60 V | ss, 0 C, low resistors |
-| island junction forward bias (vgs.junction_fwd_v) | 0.21 V | ss, 0 C, low resistors |
-| island n+ node below CS (vgs.below_cs_v) | 0.21 V | ss, 0 C, low resistors |
-| droop (70 C) | 3.97 % | ff, 70 C, high resistors |
-| startup | 0.30 us | ss, 0 C, low resistors |
-| gate after power-up (startup.vgs_after_release_v) | 0.017 mV | ss, 70 C |
+| island junction forward bias (vgs.junction_fwd_v) | 0.20 V | ff, 70 C, high resistors |
+| island n+ node below CS (vgs.below_cs_v) | 0.20 V | ff, 70 C, high resistors |
+| droop (70 C) | 3.93 % | ff, 70 C, high resistors |
+| startup | 0.26 us | ss, 70 C |
+| gate after power-up (startup.vgs_after_release_v) | 0.019 mV | ss, 70 C |
+| isolation after 2 ms of dynamic off (dynamic_off.iso_db) | 66.4 dB | ff, 70 C, low supplies |
+| the same, 16 mismatch samples at each crossing | 66.3 dB | ff, 70 C, low supplies |
 
 ## Porting
 
@@ -288,7 +293,7 @@ bhira-mux carries the second-generation switch of a tileable 1.75D array module 
 
 | change | published design | bhira-mux | why |
 |---|---|---|---|
-| voltage | +/-20 V supplies, 38 Vpp | VHV 9 to 10 V, 4 Vpp around 2.5 V, gate drive of 2.914 to 3.005 V at its least while a pulse passes (gate_drive row) | signal plus gate drive must stay under VHV with 5 V gates |
+| voltage | +/-20 V supplies, 38 Vpp | VHV 9 to 10 V, 4 Vpp around 2.5 V, gate drive of 2.914 to 3.006 V at its least while a pulse passes (gate_drive row) | signal plus gate drive must stay under VHV with 5 V gates |
 | body isolation | high-voltage DMOS devices | nfet_g5v0d10v5 in an isolated p-well over deep n-well, body on CS | back-to-back bodies block either polarity |
 | resistor | high-resistance poly | res_high_po, and res_xhigh_po for the element keeper | the kit's high-value poly with corner and mismatch models |
-| pitch | 327 um x 382 um cell | drawn core of 10426 um2 (see Drawn core) | 10 V devices reach 182.7 to 208.8 ohm over the corners with 24 um per device (ron row) |
+| pitch | 327 um x 382 um cell | drawn core of 10944 um2 (see Drawn core) | 10 V devices reach 183.6 to 208.7 ohm over the corners with 24 um per device (ron row) |

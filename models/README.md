@@ -67,26 +67,26 @@ The model bench (`benches/model/run.tcl`) runs on the extracted core at each cor
 
 Before the solve, `fit.tcl` subtracts the pin currents of the keeper alone from those of the core. The keeper is thus a known term, and neither its coupling, which outweighs the rest of the network between the pins, nor its RC line behaviour can leak into the other parts. Its capacitance to ground is subtracted with it, so the pin shunts do not include it. The lone bars of the kit alone, without the drawn keeper's wiring, left enough of the keeper in the pin currents to halve `c_cs` at tt. The fit stops with an error if the core carries less than half of the lone keeper's coupling at the lowest frequency, which is the case for a netlist without the keeper.
 
-`vt` (0.8 V), `vgs_floor`, `i_hon`, `i_hoff`, `i_latch` and `vgs_latch` keep the defaults in `bhira_core.va`. The defaults of the fitted parameters are the tt fit of the CI run at commit d53a27b, rounded to three or four digits.
+`vt` (0.8 V), `vgs_floor`, `i_hon`, `i_hoff`, `i_latch` and `vgs_latch` keep the defaults in `bhira_core.va`. The defaults of the fitted parameters are the tt fit of the CI run at commit 807d2cc, rounded to three or four digits.
 
 The bench then runs the model through the same sweep and AC runs. It prints `ron_error_pct`, the worst on-resistance error of the model against the transistors over every level and mode, which the model_ron row holds to 10 %, and `offstate_error_db`, the worst error of the BUS to XDCR transfer over 0.5 to 20 MHz.
 
 ## Results
 
-Model bench on the extracted core, in the CI run of `make test` at commit d53a27b.
+Model bench on the extracted core, in the CI run of `make test` at commit 807d2cc.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| `ron_error_pct` | 2.69 | 2.29 | 3.22 |
-| transistor on-resistance, worst (ohm) | 191.3 | 182.7 | 208.8 |
-| `ron_fit_ohm`, model at `vgs_clamp` | 181.1 | 173.5 | 197.2 |
-| `vgs_hold_v` | 3.041 | 3.044 | 3.116 |
+| `ron_error_pct` | 2.72 | 2.25 | 3.21 |
+| transistor on-resistance, worst (ohm) | 191.3 | 183.6 | 208.7 |
+| `ron_fit_ohm`, model at `vgs_clamp` | 181.1 | 173.8 | 197.2 |
+| `vgs_hold_v` | 3.041 | 3.035 | 3.117 |
 | `c_drain_ff` (XDCR to cs) | 7.2 | 7.2 | 7.2 |
-| `c_cs_ff` | 254 | 262 | 225 |
+| `c_cs_ff` | 255 | 264 | 225 |
 | `c_tie_ff` | 522 | 589 | 459 |
 | `r_keep_mohm` | 3.98 | 4.58 | 3.38 |
-| `c_keep_ff` | 13.3 | 15.1 | 11.3 |
-| `offstate_error_db` | 0.81 | 0.76 | 0.80 |
+| `c_keep_ff` | 13.3 | 15.0 | 11.3 |
+| `offstate_error_db` | 0.82 | 0.75 | 0.85 |
 | `iso_min_db`, least isolation over 1 to 10 MHz | 54.82 | 56.06 | 53.38 |
 | `scanline_errors`, of 128 events | 0 | 0 | 0 |
 
