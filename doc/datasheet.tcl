@@ -1342,9 +1342,12 @@ proc datasheet::markdown {facts} {
     set off_mismatch [result_of $results dynamic_off_mismatch]
     if {![dict get $off_mismatch measured]} { error "the run has no value of row dynamic_off_mismatch" }
     set off_count [llength [dict get $off_mismatch entries]]
-    set off_lost [llength [lsearch -all -inline -not [lmap entry [dict get $off_mismatch entries] {expr {[dict get $entry value] >= [dict get $off_mismatch limit]}}] 1]]
+    set off_lost 0
+    foreach entry [dict get $off_mismatch entries] {
+        if {[dict get $entry value] < [dict get $off_mismatch limit]} { incr off_lost }
+    }
     if {$off_lost} {
-        set off_words "A deselect at slow lost the off state in $off_lost of the $off_count mismatch samples (row dynamic_off_mismatch, [number [dict get $off_mismatch worst]] dB at worst)."
+        set off_words "After a deselect at slow the burst reached the element at less than 40 dB in $off_lost of the $off_count mismatch samples (row dynamic_off_mismatch, [number [dict get $off_mismatch worst]] dB at worst)."
     } else {
         set off_words "A deselect latched off in each of the $off_count mismatch samples at slow (row dynamic_off_mismatch)."
     }

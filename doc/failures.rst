@@ -148,6 +148,8 @@ Magic's full rules and the kit's KLayout decks reported four kinds of error on d
 
 A clamp stack drawn with shared diffusion could not tie each diode's gate to its own strip within the li spacing rules, so each stack is one generator call of three fingers without shared diffusion, wired in series.
 
+The first drawing of the fifth reset pair failed LVS twice (``signoff run signoff/bhira_core.toml --only drc,lvs``). The VMID leg's cascode stayed at its old place over what had become a reset push leg, so the two feeds' met2 tracks overlapped and joined RPA to MVA; and the VSS via that XCCS's bottom plate reached on the legs' old east tap was moved with the tap, which left the plate on no net. The cascode now sits over its leg, a met3 strap joins the plate to the moved via, and the island, the tie and their joins are placed from the leg array's east edge, so the next change of leg count moves them together.
+
 Scan line judged the element's ringing
 --------------------------------------
 

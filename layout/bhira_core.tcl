@@ -33,18 +33,18 @@ proc draw_core {} {
     set mirrors_x 9.17
     set mirrors_y 98.2
     set core_top [expr {$mirrors_y + 16.335}]
-    set island_x 70.8
 
     # Draw the blocks, the island first so that the tie can sit right under it
+    # The island and the tie sit 1.5 um east of the leg array, whose width follows its leg count.
     draw_island
     load bhira_island
     select top cell
     set island_box [sky130::getbox]
     lassign $island_box x0 y0 x1 y1
+    set island_x [expr {[draw_legs] + 1.5}]
     set island_y [expr {$core_top - ($y1 - $y0)}]
     set tie_x [expr {$island_x + ($x1 - $x0) / 2.0}]
     set tie_y [expr {$island_y - 0.9 - 32.855}]
-    draw_legs
     draw_mirrors
     draw_tie $tie_x $tie_y
 
@@ -155,7 +155,7 @@ proc draw_core {} {
     set rt_bar [expr {$tie_x - 7.11}]
     set bus_bar [expr {$tie_x - 7.11 + 0.83 * 17}]
     set head [expr {$tie_y + 31.0}]
-    set rt_x 70.2
+    set rt_x [expr {$island_x - 0.6}]
     um_via1 $drain $limiter_y
     um_wire m2 0.3 $drain $limiter_y $rt_x $limiter_y
     um_wire m2 0.3 $rt_x $limiter_y $rt_x $head
@@ -202,7 +202,7 @@ proc draw_core {} {
 
     # Tie the keeper's guard ring to the island's and the mirrors' substrate rings
     set ring [expr {$keeper_y - 4.06}]
-    um_rect li 83.2 [expr {$core_top - 0.2}] 83.6 $ring
+    um_rect li [expr {$island_x + 12.4}] [expr {$core_top - 0.2}] [expr {$island_x + 12.8}] $ring
     um_rect li 40.0 [expr {$mirrors_y + 15.9}] 40.4 $ring
 
     # Run VHV from the capacitors and the mirrors to the island's n-tap ring
@@ -228,12 +228,12 @@ proc draw_core {} {
     um_rect m1 0.1 [expr {$mirrors_y + 0.05}] [expr {$mirrors_x + 0.3}] [expr {$mirrors_y + 0.35}]
     um_via1 0.36 $xdcr_y
     um_via2 0.36 $xdcr_y
-    um_rect m1 68.8 39.8 72.2 40.2
-    um_via1 69.2 70.0
-    um_via2 69.2 70.0
+    um_rect m1 [expr {$island_x - 2.0}] 39.8 [expr {$island_x + 1.4}] 40.2
+    um_via1 [expr {$island_x - 1.6}] 70.0
+    um_via2 [expr {$island_x - 1.6}] 70.0
     # XCCS's bottom plate reaches the legs' east tap in met3
-    um_rect m3 64.8 69.8 69.4 70.2
-    um_rect li 83.2 [expr {$tie_y + 32.6}] 83.6 [expr {$island_y + 0.4}]
+    um_rect m3 64.8 69.8 [expr {$island_x - 1.4}] 70.2
+    um_rect li [expr {$island_x + 12.4}] [expr {$tie_y + 32.6}] [expr {$island_x + 12.8}] [expr {$island_y + 0.4}]
     um_via1 0.36 50.0
     um_via2 0.36 50.0
     um_pin VSS m3 0.6 50.0

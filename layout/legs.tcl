@@ -405,4 +405,7 @@ proc draw_legs {} {
     # Put the ground port on the south edge
     legs::via1 2.0 0.6
     legs::pad VSS 2.0 0.6
+
+    # Return the east edge of the array, past its substrate tap
+    return $right
 }
