@@ -313,4 +313,4 @@ Four changes were tried on hand-edited copies of that extraction, each with the 
 
 A three-cycle reset pulse latched all 17, but it changes the sequencer and the pulse of every bench.
 
-Fix: a fifth reset push leg and a fifth reset pull leg, as the set has, drawn at the end of the reset group of the leg array. The core grows 4.2 um in width, to 10,944 um2. G is within 0.3 V of CS about 30 ns into the pulse at slow, the push then lifts GB to 2.6 V or more over CS in every sample, and MN4 takes D to CS. In the same runs on the new extraction all 17 latched, and the burst after 2 ms of off reached the element at 69.7 to 70.4 dB (``signoff sim`` at commit 5c195f5). The rows dynamic_off_isolation, at every corner, and dynamic_off_mismatch, 16 samples at slow, hold it: 66.4 dB at worst over the corners and 69.7 dB over the samples in the CI run at commit 807d2cc, and 66.3 dB over 16 samples at each of the five crossings (Design review, Crossings).
+Fix: a fifth reset push leg and a fifth reset pull leg, as the set has, drawn at the end of the reset group of the leg array. The core grows 4.2 um in width, to 10,944 um2. G is within 0.3 V of CS about 30 ns into the pulse at slow, the push then lifts GB to 2.6 V or more over CS in every sample, and MN4 takes D to CS. In the same runs on the new extraction all 17 latched, and the burst after 2 ms of off reached the element at 69.7 to 70.4 dB (``signoff sim`` at commit 5c195f5). The rows dynamic_off_isolation, at every corner, and dynamic_off_mismatch, 16 samples at slow, hold it: 66.4 dB at worst over the corners and 69.7 dB over the samples in the CI run at commit 8496026, and 66.3 dB over 16 samples at each of the five crossings (Design review, Crossings).

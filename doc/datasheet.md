@@ -37,7 +37,7 @@ In both modes the element keeper, nine res_xhigh_po bars of about 4 Mohm in all 
 
 The hold currents are those of the push and pull design bench at tt on the schematic driver (design review, section Design benches). HON and HOFF drop the cycle before an opposite pulse.
 
-The plot run benches/plots/hold_off.sp (extracted core, extracted bias) holds the switch off in dynamic mode at 70 C for 200 us. It was made 2026-12-24 23:20 UTC on commit 807d2cc, whose tree had uncommitted changes. GB stood 1.035 to 1.343 V above CS 100 us after the deselect and 0.9206 to 1.215 V after 200 us. It fell below 1 V after 120.5 us at fast, and stayed above 1 V for the whole 200 us at tt and slow. G stayed within 1.028 uV of CS, and a blocked 4 Vpp burst 200 us after the deselect lifted it at most 0.1497 V above CS. The review of the first cut found GB below 1 V within about 100 us on the schematic. On the extracted core GB decays more slowly, which leaves MN1 further on.
+The plot run benches/plots/hold_off.sp (extracted core, extracted bias) holds the switch off in dynamic mode at 70 C for 200 us. It was made 2026-12-24 23:49 UTC on commit 8496026, whose tree was clean. GB stood 1.035 to 1.343 V above CS 100 us after the deselect and 0.9206 to 1.215 V after 200 us. It fell below 1 V after 120.5 us at fast, and stayed above 1 V for the whole 200 us at tt and slow. G stayed within 1.028 uV of CS, and a blocked 4 Vpp burst 200 us after the deselect lifted it at most 0.1497 V above CS. The review of the first cut found GB below 1 V within about 100 us on the schematic. On the extracted core GB decays more slowly, which leaves MN1 further on.
 
 ![GB and G in dynamic off at 70 C](hold_off.png)
 
@@ -124,7 +124,7 @@ A switch held on in dynamic mode draws no hold current, so its gate droops. Refr
 
 ## Results
 
-The figures below come from `signoff run signoff/bhira_mux.toml` in `make test`, made 2026-12-24 23:19 UTC on commit 807d2cc, whose tree had uncommitted changes. All 32 inputs that its report.json records match that checkout. Its verdict was SIGNOFF OPEN.
+The figures below come from `signoff run signoff/bhira_mux.toml` in `make test`, made 2026-12-24 23:48 UTC on commit 8496026, whose tree was clean. All 32 inputs that its report.json records match that checkout. Its verdict was SIGNOFF OPEN.
 
 The source column names the netlist of each figure, as read from the netlists of its runs. In every bench that holds the core, the core is the Magic extraction of the drawn layout (capacitance only). The bias reference is extracted from its own drawn layout too. The kit's pin buffers stay schematics, which is why signoff reports these rows as met on the schematic. The typical column is the value at tt. The margin is the distance from the worst value to the limit, with its share of the limit. A stretch row gates nothing.
 
@@ -171,7 +171,7 @@ The source column names the netlist of each figure, as read from the netlists of
 
 ### Further characteristics
 
-The figures below are bound by no row. They are read from the run logs of the same `make test` runs as the rows above (bhira_mux and the drawn core), and from the hold_on plot runs of `make datasheet`, made 2026-12-24 23:20 UTC on commit 807d2cc, whose tree had uncommitted changes. The hold runs select the switch in dynamic mode at 70 C and follow its gate for 2 ms. The BUS capacitance with the switch off is also the drawn core's own row core_bus_cap.
+The figures below are bound by no row. They are read from the run logs of the same `make test` runs as the rows above (bhira_mux and the drawn core), and from the hold_on plot runs of `make datasheet`, made 2026-12-24 23:49 UTC on commit 8496026, whose tree had uncommitted changes. The hold runs select the switch in dynamic mode at 70 C and follow its gate for 2 ms. The BUS capacitance with the switch off is also the drawn core's own row core_bus_cap.
 
 | characteristic | typical | worst | where | source |
 |---|---|---|---|---|
@@ -190,7 +190,7 @@ The figures below are bound by no row. They are read from the run logs of the sa
 
 ### Drawn core
 
-The drawn core is judged alone, with the bias schematic and kit-cell pin drivers around it, by `signoff run signoff/bhira_core.toml` in `make test`, made 2026-12-24 23:09 UTC on commit 807d2cc, whose tree had uncommitted changes. All 11 inputs that its report.json records match that checkout. Its verdict was SIGNOFF PASS.
+The drawn core is judged alone, with the bias schematic and kit-cell pin drivers around it, by `signoff run signoff/bhira_core.toml` in `make test`, made 2026-12-24 23:40 UTC on commit 8496026, whose tree was clean. All 11 inputs that its report.json records match that checkout. Its verdict was SIGNOFF PASS.
 
 | figure | limit | typical | worst | where | margin | status | source |
 |---|---|---|---|---|---|---|---|
@@ -204,7 +204,7 @@ The drawn core is judged alone, with the bias schematic and kit-cell pin drivers
 
 The picture is rendered by `make core-png` from build/layout/bhira_core.gds.
 
-The outline of bhira_core is 88.75 um wide and 123.3 um high, as drawn in build/layout/bhira_core.gds. Its ports are the labels below, read from that file by doc/core_pins.py (2026-12-24 23:20 UTC). Positions are in um from the lower left corner of the outline, and a label more than 5 um from every edge is marked inside.
+The outline of bhira_core is 88.75 um wide and 123.3 um high, as drawn in build/layout/bhira_core.gds. Its ports are the labels below, read from that file by doc/core_pins.py (2026-12-24 23:49 UTC). Positions are in um from the lower left corner of the outline, and a label more than 5 um from every edge is marked inside.
 
 | port | edge | x (um) | y (um) | layer |
 |---|---|---|---|---|
@@ -222,7 +222,7 @@ The outline of bhira_core is 88.75 um wide and 123.3 um high, as drawn in build/
 
 ### Drawn bias
 
-The drawn bias reference is judged alone, loaded by the leg gates of two cores, by `signoff run signoff/bhira_bias.toml` in `make test`, made 2026-12-24 23:09 UTC on commit 807d2cc, whose tree had uncommitted changes. All 4 inputs that its report.json records match that checkout. Its verdict was SIGNOFF PASS.
+The drawn bias reference is judged alone, loaded by the leg gates of two cores, by `signoff run signoff/bhira_bias.toml` in `make test`, made 2026-12-24 23:39 UTC on commit 8496026, whose tree was clean. All 4 inputs that its report.json records match that checkout. Its verdict was SIGNOFF PASS.
 
 | figure | limit | typical | worst | where | margin | status | source |
 |---|---|---|---|---|---|---|---|
@@ -231,7 +231,7 @@ The drawn bias reference is judged alone, loaded by the leg gates of two cores, 
 | LVS against the schematic, bhira_bias | match |  | 9 devices and 4 ports match |  |  | met | drawn layout |
 | area (um2) |  |  | 2152 |  |  |  | drawn layout |
 
-The outline of bhira_bias is 24.79 um wide and 86.83 um high, as drawn in build/layout/bhira_bias.gds. Its ports are the labels below, read from that file by doc/core_pins.py (2026-12-24 23:20 UTC). Positions are in um from the lower left corner of the outline, and a label more than 5 um from every edge is marked inside.
+The outline of bhira_bias is 24.79 um wide and 86.83 um high, as drawn in build/layout/bhira_bias.gds. Its ports are the labels below, read from that file by doc/core_pins.py (2026-12-24 23:49 UTC). Positions are in um from the lower left corner of the outline, and a label more than 5 um from every edge is marked inside.
 
 | port | edge | x (um) | y (um) | layer |
 |---|---|---|---|---|
@@ -246,19 +246,19 @@ The element voltage at the edges and the gate-source voltage during a burst are 
 
 ![On-resistance against bus level](ron_levels.png)
 
-On-resistance against the bus level in static mode (solid) and dynamic mode (dashed). Each mode is selected with the bus idle at 2.5 V, and the bus is then stepped from 0.5 to 4.5 V in 0.25 V steps of 4 us. The highest is 206.9 ohm at 4.5 V in dynamic mode at fast. Plot run benches/plots/ron_levels.sp (extracted core, extracted bias), made 2026-12-24 23:19 UTC on commit 807d2cc, whose tree had uncommitted changes.
+On-resistance against the bus level in static mode (solid) and dynamic mode (dashed). Each mode is selected with the bus idle at 2.5 V, and the bus is then stepped from 0.5 to 4.5 V in 0.25 V steps of 4 us. The highest is 206.9 ohm at 4.5 V in dynamic mode at fast. Plot run benches/plots/ron_levels.sp (extracted core, extracted bias), made 2026-12-24 23:49 UTC on commit 8496026, whose tree was clean.
 
 ![Element voltage at the select edges](edges.png)
 
-Element voltage at the four select edges with the bus idle, against its level 5 ns before the edge. The largest excursion is 1.782 mV (static turn-on, fast). Waveform of the glitch row's runs, benches/glitch.sp (extracted core, extracted bias), made 2026-12-24 23:11 UTC on commit 807d2cc, whose tree had uncommitted changes.
+Element voltage at the four select edges with the bus idle, against its level 5 ns before the edge. The largest excursion is 1.782 mV (static turn-on, fast). Waveform of the glitch row's runs, benches/glitch.sp (extracted core, extracted bias), made 2026-12-24 23:41 UTC on commit 8496026, whose tree was clean.
 
 ![Switch gate-source voltage during a burst](vgs_burst.png)
 
-Switch gate-source voltage while a 4 Vpp burst at 3.5 MHz passes, 200 ns after a static and a dynamic select. The peak is 3.22 V (static mode, fast), over both bursts of each mode in the row's run. Waveform of the vgs row's runs, benches/vgs.sp (extracted core, extracted bias), made 2026-12-24 23:12 UTC on commit 807d2cc, whose tree had uncommitted changes.
+Switch gate-source voltage while a 4 Vpp burst at 3.5 MHz passes, 200 ns after a static and a dynamic select. The peak is 3.22 V (static mode, fast), over both bursts of each mode in the row's run. Waveform of the vgs row's runs, benches/vgs.sp (extracted core, extracted bias), made 2026-12-24 23:42 UTC on commit 8496026, whose tree was clean.
 
 ![Off-isolation spectrum](isolation_spectrum.png)
 
-Off-isolation from the bus to the element over 0.5 to 20 MHz, from the model's long record (written 2026-12-24 23:19 UTC, build/datasheet/spectrum.dat). Each point is an 8-cycle 4 Vpp burst, judged by peak-to-peak as in the isolation row. At 3.5 MHz the model gives 61.67 to 64.61 dB over the corners, against 59.51 dB worst from the extracted core in the isolation row. The lowest point of the record is 46.57 dB at 0.5 MHz (fast).
+Off-isolation from the bus to the element over 0.5 to 20 MHz, from the model's long record (written 2026-12-24 23:48 UTC, build/datasheet/spectrum.dat). Each point is an 8-cycle 4 Vpp burst, judged by peak-to-peak as in the isolation row. At 3.5 MHz the model gives 61.67 to 64.61 dB over the corners, against 59.51 dB worst from the extracted core in the isolation row. The lowest point of the record is 46.57 dB at 0.5 MHz (fast).
 
 ## Mismatch and crossings
 

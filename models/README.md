@@ -67,13 +67,13 @@ The model bench (`benches/model/run.tcl`) runs on the extracted core at each cor
 
 Before the solve, `fit.tcl` subtracts the pin currents of the keeper alone from those of the core. The keeper is thus a known term, and neither its coupling, which outweighs the rest of the network between the pins, nor its RC line behaviour can leak into the other parts. Its capacitance to ground is subtracted with it, so the pin shunts do not include it. The lone bars of the kit alone, without the drawn keeper's wiring, left enough of the keeper in the pin currents to halve `c_cs` at tt. The fit stops with an error if the core carries less than half of the lone keeper's coupling at the lowest frequency, which is the case for a netlist without the keeper.
 
-`vt` (0.8 V), `vgs_floor`, `i_hon`, `i_hoff`, `i_latch` and `vgs_latch` keep the defaults in `bhira_core.va`. The defaults of the fitted parameters are the tt fit of the CI run at commit 807d2cc, rounded to three or four digits.
+`vt` (0.8 V), `vgs_floor`, `i_hon`, `i_hoff`, `i_latch` and `vgs_latch` keep the defaults in `bhira_core.va`. The defaults of the fitted parameters are the tt fit of the CI run at commit 8496026, rounded to three or four digits.
 
 The bench then runs the model through the same sweep and AC runs. It prints `ron_error_pct`, the worst on-resistance error of the model against the transistors over every level and mode, which the model_ron row holds to 10 %, and `offstate_error_db`, the worst error of the BUS to XDCR transfer over 0.5 to 20 MHz.
 
 ## Results
 
-Model bench on the extracted core, in the CI run of `make test` at commit 807d2cc.
+Model bench on the extracted core, in the CI run of `make test` at commit 8496026.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
